@@ -1,0 +1,349 @@
+# ==============================================================================
+# cal.py  calibration bench: characterise, search on the model, fire
+# ==============================================================================
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from retap import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CHANNELS = (
+    ("3p45", 3.45e9, 0),
+    ("4p05", 4.05e9, 1),
+    ("4p65", 4.65e9, 2),
+)
+
+# Transient with a 5 ps maximum step, because a 20 ps step moved a ring period by 800 ppm.
+MAX_STEP = "5p"
+
+# Time the flush may take before the return stage takes over, by process corner.
+FLUSH_ALLOWANCE = {"ss": 21e-9, "tt": 14e-9, "ff": 12e-9}
+
+# Reference setting of the loading run, mid-bank at the second range.
+REFERENCE = {"range": 1, "code": 64}
+WAVES = ["load", "trig", "tap0p", "ring_oe", "i_vdd", "i_vdrv"]
+
+RING_PERIODS = 5.5
+TRIG_HIGH = 5e-9
+TRIG_PERIOD = 15e-9
+LINE_REST = 5e-9
+BURST_SPAN = 6e-9
+EDGE = 100e-12
+
+
+class BenchError(RuntimeError):
+    """A simulation or measurement of the calibration bench that did not complete."""
+
+
+# ------------------------------------------------------------------ environment
+
+def corner():
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "process": os.environ["SIGNOFF_PROCESS"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vdrv": float(os.environ["SIGNOFF_VDRV"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as missing:
+        raise BenchError(f"the calibration bench runs under signoff; {missing} is not set") from None
+
+
+# ------------------------------------------------------------------ ngspice
+
+def run_ngspice(deck, folder, name, measures_may_fail=False):
+    """Run one deck in batch mode and return its output; any error fails the bench.
+
+    With measures_may_fail, a .meas that finds nothing is left to the caller, which then gets
+    no value for it.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.cir"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    lines = log.splitlines()
+    if measures_may_fail:
+        lines = [line for line in lines if not re.search(r"(?i)^\s*error: measure\b|\bmeas\w*\b.*\bfailed!", line)]
+    problems = [line for line in lines
+                if re.search(r"(?i)\berror\b|singular matrix|timestep too small|aborted", line)]
+    if done.returncode != 0 or problems:
+        reason = problems[0] if problems else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed on {folder / name}.cir: {reason}")
+    return log
+
+
+def run_settled(deck, folder, name, measures_may_fail=False):
+    """Run a whole-circuit deck from an operating point found with a stronger shunt.
+
+    The nodes between series MIM squares have no DC path, and with the 10 Gohm shunt the solver
+    often fails to find the operating point of the whole circuit. A first run finds it with a
+    100 Mohm shunt and writes every node voltage, and the real run starts from those values as
+    nodesets, so its own operating point converges at once.
+    """
+    nodes = folder / f"{name}_nodes.txt"
+    probe = re.sub(r"(?ms)^\.save.*?^\.endc\s*$", "", deck)
+    probe = re.sub(r"(?m)^\.tran\b.*$", "", probe)
+    probe = re.sub(r"(?m)^\.meas\b.*$", "", probe)
+    probe = re.sub(r"(?m)^(\.option\s+rshunt=)\S+", r"\g<1>1e8", probe)
+    probe = re.sub(r"(?m)^\.end\s*$", f".control\nop\nwrnodev {nodes}\n.endc\n.end", probe)
+    run_ngspice(probe, folder, f"{name}_op")
+    if not nodes.exists():
+        raise BenchError(f"the operating-point run of {folder / name} wrote no node voltages")
+    nodeset = folder / f"{name}_nodeset.inc"
+    nodeset.write_text(re.sub(r"(?m)^\.ic ", ".nodeset ", nodes.read_text()))
+    deck = re.sub(r"(?m)^\.end\s*$", f".include {nodeset}\n.end", deck)
+    return run_ngspice(deck, folder, name, measures_may_fail)
+
+
+def printed(log, name):
+    """The value that a deck printed as 'name = number'."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+    if not found:
+        raise BenchError(f"the deck printed no value for {name}")
+    return float(found[-1])
+
+
+# ------------------------------------------------------------------ characterisation
+
+def stage_deck(env, ch, range_code, bits):
+    """The stage bench with its settings rewritten; it prints td_ps for one setting."""
+    text = (ROOT / "benches" / "stage.sp").read_text()
+    settings = {"ch": ch, "rng": range_code, "sweep": 0}
+    settings |= {f"b{i}": bit for i, bit in enumerate(bits)}
+    for name, value in settings.items():
+        text, count = re.subn(rf"(?im)^(\.param\b[^\n]*?\s{name}\s*=\s*)[^\s]+", rf"\g<1>{value}", text)
+        if count != 1:
+            raise BenchError(f"benches/stage.sp sets .param {name} {count} times, not once")
+    title, _, body = text.partition("\n")
+    body = re.sub(r"(?m)^(\.include\s+)(spice/)", rf"\g<1>{ROOT}/\g<2>", body)
+    return "\n".join([title, f".include {env['header']}", f".include {env['netlist']}",
+                      ".option rshunt=1e10 klu", body])
+
+
+def characterise(env, ch):
+    """Stage delay at code 0 for every RANGE, and each bank bit alone at RANGE 1."""
+    folder = env["dir"] / f"char_ch{ch}"
+    params = {}
+    for range_code in range(4):
+        log = run_ngspice(stage_deck(env, ch, range_code, [0] * 7), folder, f"range{range_code}")
+        params[f"td0_{range_code}"] = printed(log, "td_ps")
+    for bit in range(7):
+        bits = [int(i == bit) for i in range(7)]
+        log = run_ngspice(stage_deck(env, ch, 1, bits), folder, f"bit{bit}")
+        params[f"k{bit}"] = printed(log, "td_ps") / params["td0_1"] - 1.0
+    return params
+
+
+def model_fc(params, range_code, code):
+    """Centre frequency of the model at one setting, 1 / (2 t_d)."""
+    scale = 1.0 + sum(params[f"k{bit}"] for bit in range(7) if (code >> bit) & 1)
+    return 0.5 / (params[f"td0_{range_code}"] * 1e-12 * scale)
+
+
+def loading(env, ch, params):
+    """Scale the chain's stage delays to the line's own loads.
+
+    The chain carries a stand-in for the taps, combiner, BPSK and wiring loads. One pulse of the
+    whole circuit at the reference setting gives the centroid that those loads really make, and
+    every td0 is scaled by the ratio, so the bank steps of the chain are kept.
+    """
+    folder = env["dir"] / f"load_ch{ch}"
+    waves = folder / "waves.txt"
+    times = pulse_timeline(env)
+    run_settled(whole_deck(env, ch, REFERENCE, times, waves), folder, "whole")
+    time, columns = measure.read_wrdata(waves, WAVES)
+    burst_time, burst = window(time, columns["load"], times["first"] + 0.5e-9,
+                               times["first"] + BURST_SPAN)
+    centroid, _ = measure.spectrum_centroid(burst_time, burst)
+    factor = model_fc(params, REFERENCE["range"], REFERENCE["code"]) / centroid
+    scaled = dict(params)
+    for range_code in range(4):
+        scaled[f"td0_{range_code}"] = params[f"td0_{range_code}"] * factor
+    return scaled, factor
+
+
+def write_params(params, path):
+    path.write_text("".join(f"{name} {value:.9g}\n" for name, value in params.items()))
+
+
+# ------------------------------------------------------------------ search on the model
+
+def search(params_path, centre, folder):
+    done = subprocess.run([sys.executable, "-m", "retap.search", "--params", str(params_path),
+                           "--fc", repr(centre), "--work", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True)
+    (folder.parent / f"{folder.name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"the search on the model failed: {(done.stderr or done.stdout).strip()[-300:]}")
+    result = {}
+    for name in ("range", "code", "count", "status", "fc_hz"):
+        result[name] = printed(done.stdout, name)
+    return result
+
+
+# ------------------------------------------------------------------ whole circuit
+
+def pwl(points):
+    """PWL text from (time, level) steps with the bench's edge time."""
+    text, level = ["0", f"{points[0][1]:g}"], points[0][1]
+    for time, new in points[1:]:
+        text += [f"{time:.6g}", f"{level:g}", f"{time + EDGE:.6g}", f"{new:g}"]
+        level = new
+    return " ".join(text)
+
+
+def timeline(env, td_estimate):
+    vdd = env["vdd"]
+    ring_period = 36 * td_estimate
+    # TRIG falls as CAL rises, so the reset wave is flushed out with the rest of the line.
+    cal_on = 0.2e-9
+    oe_latest = cal_on + FLUSH_ALLOWANCE[env["process"]]
+    cal_off = oe_latest + RING_PERIODS * ring_period
+    first = cal_off + LINE_REST
+    second = first + TRIG_PERIOD
+    return {
+        "cal_on": cal_on, "cal_off": cal_off, "first": first, "second": second,
+        "stop": second + BURST_SPAN + 0.5e-9,
+        "trig": pwl([(0, vdd), (cal_on, 0), (first, vdd), (first + TRIG_HIGH, 0),
+                     (second, vdd)]),
+        "cal": pwl([(0, 0), (cal_on, vdd), (cal_off, 0)]),
+        "bpsk": pwl([(0, 0), (first + 11e-9, vdd)]),
+    }
+
+
+def pulse_timeline(env):
+    """One BPSK-low pulse from a line at rest, for the loading run."""
+    vdd = env["vdd"]
+    first = 0.2e-9 + LINE_REST
+    return {
+        "first": first, "stop": first + BURST_SPAN + 0.5e-9,
+        "trig": pwl([(0, vdd), (0.2e-9, 0), (first, vdd)]),
+        "cal": pwl([(0, 0)]), "bpsk": pwl([(0, 0)]),
+    }
+
+
+def whole_deck(env, ch, pick, times, waves):
+    code = int(pick["code"])
+    range_code = int(pick["range"])
+    fields = {
+        "header": env["header"], "netlist": env["netlist"], "root": str(ROOT),
+        "trig": times["trig"], "bpsk": times["bpsk"], "cal": times["cal"],
+        "ch0": ch & 1, "ch1": ch >> 1, "range0": range_code & 1, "range1": range_code >> 1,
+        "stop": f"{times['stop']:.6g}", "step": MAX_STEP, "waves": str(waves),
+    }
+    fields |= {f"c{i}": (code >> i) & 1 for i in range(7)}
+    text = (ROOT / "benches" / "whole.cir").read_text()
+    text = re.sub(r"@(\w+)@", lambda match: str(fields[match[1]]), text)
+    return text
+
+
+def fire(env, label, ch, pick, td_estimate):
+    folder = env["dir"] / f"whole_{label}"
+    waves = folder / "waves.txt"
+    times = timeline(env, td_estimate)
+    run_settled(whole_deck(env, ch, pick, times, waves), folder, "whole")
+    time, columns = measure.read_wrdata(waves, WAVES)
+    return times, time, columns
+
+
+# ------------------------------------------------------------------ figures
+
+def window(time, values, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 16:
+        raise BenchError(f"too few samples between {start:.4g} and {stop:.4g} s")
+    return time[keep], values[keep]
+
+
+def figures(env, label, centre, pick, times, time, columns):
+    vdd, vdrv = env["vdd"], env["vdrv"]
+    out = {}
+
+    # pulse with BPSK low
+    first, second = times["first"], times["second"]
+    burst_time, burst = window(time, columns["load"], first + 0.5e-9, first + BURST_SPAN)
+    fc, bandwidth = measure.spectrum_centroid(burst_time, burst)
+    out[f"fc_{label}_err_ppm"] = abs(fc - centre) / centre * 1e6
+    out[f"bw_{label}_mhz"] = bandwidth / 1e6
+    out[f"vpp_{label}_mv"] = (burst.max() - burst.min()) * 1e3
+    out[f"cycles_{label}"] = measure.burst_cycles(burst_time, burst, idle=vdrv)
+    out[f"fc_{label}_mhz"] = fc / 1e6
+
+    # pulse with BPSK high
+    shift = measure.burst_shift((time, columns["load"], first), (time, columns["load"], second),
+                                BURST_SPAN)
+    out[f"bpsk_{label}_err_pct"] = measure.bpsk_error_pct(shift, fc)
+
+    # ring mode
+    crossings = measure.crossings(time, columns["ring_oe"], vdd / 2, "rise")
+    if crossings.size == 0:
+        raise BenchError("the return stage was never enabled")
+    handover = float(crossings[0])
+    ring_time, ring = window(time, columns["tap0p"], handover, times["cal_off"])
+    start = measure.ring_startup(ring_time, ring, handover, vdd)
+    out[f"ring_start_{label}_ns"] = start * 1e9
+    period = measure.ring_period(ring_time, ring, handover + start + 0.5 * (ring_time[-1] - handover - start) / RING_PERIODS)
+    out[f"ring_{label}_err_ppm"] = abs(18 / period - fc) / fc * 1e6
+
+    # model at the chosen code
+    out[f"model_{label}_err_ppm"] = abs(pick["fc_hz"] - fc) / fc * 1e6
+
+    # energy of the BPSK-low pulse over its whole PRF period
+    supplies = [(-columns["i_vdd"], vdd), (-columns["i_vdrv"], vdrv)]
+    out[f"energy_{label}_pj"] = measure.energy_per_pulse(
+        time, supplies, first - 0.3e-9, second - 0.3e-9, (first + 12e-9, second - 0.3e-9))
+    return out
+
+
+# ------------------------------------------------------------------ main
+
+def channel(env, label, centre, ch):
+    """Every figure of one channel, as printed lines, and the reason it stopped short if it did."""
+    lines = []
+    try:
+        params, factor = loading(env, ch, characterise(env, ch))
+        lines.append(f"loading_{label} = {factor:.6f}")
+        params_path = env["dir"] / f"model_{label}.txt"
+        write_params(params, params_path)
+        pick = search(params_path, centre, env["dir"] / f"search_{label}")
+        lines += [f"range_{label} = {int(pick['range'])}", f"code_{label} = {int(pick['code'])}",
+                  f"status_{label} = {int(pick['status'])}"]
+        times, time, columns = fire(env, label, ch, pick, 0.5 / pick["fc_hz"])
+        lines += [f"{name} = {value:.6g}"
+                  for name, value in figures(env, label, centre, pick, times, time, columns).items()]
+    except (BenchError, measure.MeasureError) as error:
+        return lines, f"{label}: {error}"
+    return lines, None
+
+
+def main():
+    env = corner()
+
+    # One ngspice process a channel, each on one thread.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CHANNELS)) as pool:
+        jobs = [pool.submit(channel, env, *entry) for entry in CHANNELS]
+        results = [job.result() for job in jobs]
+
+    failures = []
+    for lines, failure in results:
+        print("\n".join(lines))
+        if failure:
+            failures.append(failure)
+    if failures:
+        print("cal: " + "; ".join(failures), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

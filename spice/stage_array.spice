@@ -1,0 +1,173 @@
+* ==============================================================================
+* stage_array.spice  ring, BPSK branch stages and end dummies
+* ==============================================================================
+
+.subckt stage_array LIP LIN N0P N0N DP DN DPP DPN
++ TAP0P TAP0N TAP1P TAP1N TAP2P TAP2N TAP3P TAP3N TAP4P TAP4N TAP5P TAP5N
++ TAP6P TAP6N TAP7P TAP7N TAP8P TAP8N TAP9P TAP9N TAP10P TAP10N TAP11P TAP11N
++ TAP12P TAP12N TAP13P TAP13N TAP14P TAP14N TAP15P TAP15N TAP16P TAP16N TAP17P TAP17N
++ RING_OE RING_OEB VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS
+
+* ------------------------------------------------------------------------------
+* Ring
+* ------------------------------------------------------------------------------
+xl0  N0P  N0N  N1P  N1N  TAP0P  TAP0N  VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xt1  N1P  N1N  N2P  N2N  TAP1P  TAP1N  VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xt2  N2P  N2N  N3P  N3N  TAP2P  TAP2N  VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xt3  N3P  N3N  N4P  N4N  TAP3P  TAP3N  VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xt4  N4P  N4N  N5P  N5N  TAP4P  TAP4N  VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xt5  N5P  N5N  N6P  N6N  TAP5P  TAP5N  VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xt6  N6P  N6N  N7P  N7N  TAP6P  TAP6N  VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xt7  N7P  N7N  N8P  N8N  TAP7P  TAP7N  VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xt8  N8P  N8N  N9P  N9N  TAP8P  TAP8N  VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xt9  N9P  N9N  N10P N10N TAP9P  TAP9N  VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xt10 N10P N10N N11P N11N TAP10P TAP10N VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xt11 N11P N11N N12P N12N TAP11P TAP11N VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xt12 N12P N12N N13P N13N TAP12P TAP12N VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xt13 N13P N13N N14P N14N TAP13P TAP13N VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xt14 N14P N14N N15P N15N TAP14P TAP14N VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xt15 N15P N15N N16P N16N TAP15P TAP15N VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xt16 N16P N16N N17P N17N TAP16P TAP16N VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+
+* return pair crossed into N0 to make the loop inverting
+xr   N17P N17N N0N  N0P  TAP17P TAP17N RING_OE RING_OEB VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+
+* ------------------------------------------------------------------------------
+* BPSK branch
+* ------------------------------------------------------------------------------
+xd   LIP  LIN  DP   DN   dtp    dtn    VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+
+* B's pair crossed, so B and D' together do not invert
+xb   LIP  LIN  BN   BP   btp    btn    VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xdd  BP   BN   DPP  DPN  ftp    ftn    VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+
+* ------------------------------------------------------------------------------
+* End dummies
+* ------------------------------------------------------------------------------
+xe1  VSS  VDD  e1p  e1n  e1tp   e1tn   VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xe2  VSS  VDD  e2p  e2n  e2tp   e2tn   VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+
+* ------------------------------------------------------------------------------
+* Tap loads where no combiner input sits
+* ------------------------------------------------------------------------------
+xrndtp  rdtp  dtp  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
+xrpdtp  rdtp  dtp  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
+xrndtn  rdtn  dtn  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
+xrpdtn  rdtn  dtn  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
+xrnbtp  rbtp  btp  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
+xrpbtp  rbtp  btp  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
+xrnbtn  rbtn  btn  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
+xrpbtn  rbtn  btn  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
+xrnftp  rftp  ftp  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
+xrpftp  rftp  ftp  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
+xrnftn  rftn  ftn  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
+xrpftn  rftn  ftn  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
+xrne1tp re1tp e1tp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
+xrpe1tp re1tp e1tp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
+xrne1tn re1tn e1tn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
+xrpe1tn re1tn e1tn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
+xrne2tp re2tp e2tp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
+xrpe2tp re2tp e2tp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
+xrne2tn re2tn e2tn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
+xrpe2tn re2tn e2tn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+* Every hop, the return to N0 included, is about two folded stage pitches long.
+cwN0P   N0P   VSS 5f
+cwN0N   N0N   VSS 5f
+cwN1P   N1P   VSS 5f
+cwN1N   N1N   VSS 5f
+cwN2P   N2P   VSS 5f
+cwN2N   N2N   VSS 5f
+cwN3P   N3P   VSS 5f
+cwN3N   N3N   VSS 5f
+cwN4P   N4P   VSS 5f
+cwN4N   N4N   VSS 5f
+cwN5P   N5P   VSS 5f
+cwN5N   N5N   VSS 5f
+cwN6P   N6P   VSS 5f
+cwN6N   N6N   VSS 5f
+cwN7P   N7P   VSS 5f
+cwN7N   N7N   VSS 5f
+cwN8P   N8P   VSS 5f
+cwN8N   N8N   VSS 5f
+cwN9P   N9P   VSS 5f
+cwN9N   N9N   VSS 5f
+cwN10P  N10P  VSS 5f
+cwN10N  N10N  VSS 5f
+cwN11P  N11P  VSS 5f
+cwN11N  N11N  VSS 5f
+cwN12P  N12P  VSS 5f
+cwN12N  N12N  VSS 5f
+cwN13P  N13P  VSS 5f
+cwN13N  N13N  VSS 5f
+cwN14P  N14P  VSS 5f
+cwN14N  N14N  VSS 5f
+cwN15P  N15P  VSS 5f
+cwN15N  N15N  VSS 5f
+cwN16P  N16P  VSS 5f
+cwN16N  N16N  VSS 5f
+cwN17P  N17P  VSS 5f
+cwN17N  N17N  VSS 5f
+cwDP    DP    VSS 5f
+cwDN    DN    VSS 5f
+cwBP    BP    VSS 5f
+cwBN    BN    VSS 5f
+cwDPP   DPP   VSS 5f
+cwDPN   DPN   VSS 5f
+cwe1p   e1p   VSS 5f
+cwe1n   e1n   VSS 5f
+cwe2p   e2p   VSS 5f
+cwe2n   e2n   VSS 5f
+
+* tap runs to the combiner
+ct0P   TAP0P  VSS 3f
+ct0N   TAP0N  VSS 3f
+ct1P   TAP1P  VSS 3f
+ct1N   TAP1N  VSS 3f
+ct2P   TAP2P  VSS 3f
+ct2N   TAP2N  VSS 3f
+ct3P   TAP3P  VSS 3f
+ct3N   TAP3N  VSS 3f
+ct4P   TAP4P  VSS 3f
+ct4N   TAP4N  VSS 3f
+ct5P   TAP5P  VSS 3f
+ct5N   TAP5N  VSS 3f
+ct6P   TAP6P  VSS 3f
+ct6N   TAP6N  VSS 3f
+ct7P   TAP7P  VSS 3f
+ct7N   TAP7N  VSS 3f
+ct8P   TAP8P  VSS 3f
+ct8N   TAP8N  VSS 3f
+ct9P   TAP9P  VSS 3f
+ct9N   TAP9N  VSS 3f
+ct10P   TAP10P  VSS 3f
+ct10N   TAP10N  VSS 3f
+ct11P   TAP11P  VSS 3f
+ct11N   TAP11N  VSS 3f
+ct12P   TAP12P  VSS 3f
+ct12N   TAP12N  VSS 3f
+ct13P   TAP13P  VSS 3f
+ct13N   TAP13N  VSS 3f
+ct14P   TAP14P  VSS 3f
+ct14N   TAP14N  VSS 3f
+ct15P   TAP15P  VSS 3f
+ct15N   TAP15N  VSS 3f
+ct16P   TAP16P  VSS 3f
+ct16N   TAP16N  VSS 3f
+ct17P   TAP17P  VSS 3f
+ct17N   TAP17N  VSS 3f
+ctdtp  dtp   VSS 3f
+ctdtn  dtn   VSS 3f
+ctbtp  btp   VSS 3f
+ctbtn  btn   VSS 3f
+ctftp  ftp   VSS 3f
+ctftn  ftn   VSS 3f
+cte1tp e1tp  VSS 3f
+cte1tn e1tn  VSS 3f
+cte2tp e2tp  VSS 3f
+cte2tn e2tn  VSS 3f
+
+.ends stage_array
