@@ -59,8 +59,11 @@ the design and the test or run that covers it. A finding whose cover comes in la
    * - R7
      - The bias rails differ between ring and pulse mode.
      - Breaks ring rows
-     - EN = window OR CAL, dummy switches against injection.
-     - Bias bench row on the held rails after 2 us of PRF-rate windows.
+     - VBN and VBP are regulated by their mirrors all the time, because no switched hold met
+       50 uV at every corner. EN = window OR CAL now gates only the driver bias VBD, which is
+       held on 1 pF with dummy switches against injection.
+     - Bias bench rows on VBN and VBP at the last of 2 us of PRF-rate windows against their
+       ring-mode values.
    * - R8
      - A dead ring hangs the search or ends it silently.
      - Blocks the product
@@ -103,17 +106,25 @@ showed and where it now stands.
    * - 1
      - Plate parasitics of series MIM strings shrink bits 0 to 2, leaving a step of about 0.8%
        at every multiple of 8.
-     - Not built yet. The kit's MIM model has no plate parasitic, so the schematic cannot show
-       it. The drawn bank must be checked at every carry step after extraction.
-     - Pending until the array is drawn.
+     - Held in another form before any extraction. The off switch's junction in series with
+       each string already makes the bank uneven: the carries at 7 to 8, 15 to 16, 31 to 32 and
+       63 to 64 are 3.3 to 8.7 least steps (0.4 to 0.85% of f) in the stage bench. The plate
+       parasitic of the kit's MIM model is absent, so extraction will add to it.
+     - Pending (carry steps against 0.3% of f, on the schematic now and on the drawn bank).
    * - 2
      - The burst centroid lies about 3000 ppm below 1/(2 t_d), so the ring row fails.
-     - See the pulse bench figure pulse.offset_ppm.
-     - Locked ring rows.
+     - Held. Eight current pulses a stage delay wide put the centroid 3095 to 3647 ppm low in
+       the pulse bench. Pulses narrowed by a shaper in each driver leg bring it to -506 to
+       -1712 ppm at 4.05 GHz and -1198 to -2518 ppm at 3.45 GHz. On the whole circuit at tt the
+       ring still reads about 15000 ppm above the pulse, so other causes dominate (ring rows
+       pending).
+     - Locked ring rows, and the pulse bench offset figure.
    * - 3
      - Held bias rails leak during a long pause, so the first pulses of a packet are off.
-     - Not built yet.
-     - Pending (first-pulse run from the long-idle operating point at the hot corners).
+     - Fixed for the line rails, which are regulated all the time. VBD is still held between
+       windows, and the driver's pulse width and swing follow it.
+     - Bias bench rows (line rails). The first-pulse run from the long-idle operating point at
+       the hot corners is pending.
    * - 4
      - No bias window covers the reset wave when TRIG stays high longer than the burst.
      - Fixed. The window is EN = CAL OR TRIG OR LAUNCH OR busy, where busy holds while the last

@@ -63,3 +63,173 @@ Cause
 Fix
    The bench waits 8 ns after TRIG falls before it toggles BPSK, and watches N0 and the last
    tap only after that.
+
+5. Calibration: the model missed the line by 4.4%
+==================================================
+
+Symptom
+   At tt the pulse at the chosen 4.05 GHz code was centred at 3.886 GHz, 4.4% below the
+   model's 4.045 GHz.
+
+Cause
+   The model's stage delays came from a five-stage chain whose loads stand in for the taps,
+   combiner, mux and wiring of the array. The line in place is slower than that chain.
+
+Fix
+   The calibration bench fires one pulse of the whole circuit at a reference setting (RANGE 1,
+   CODE 64) and scales every stage delay of the chain by the ratio of the centroids, keeping the
+   chain's bank steps. The scale was 1.042 to 1.051 at tt, and the model then lay 1114 and
+   2718 ppm from the transistors at the chosen codes.
+
+6. Pad driver: no swing
+=======================
+
+Symptom
+   The first driver gave 14 mV at the load.
+
+Cause
+   A 150 ps PULSE reached the switch gate at only 0.6 V, because the series PMOS of a NOR
+   combiner gate and a small pre-driver had 100 ps edges.
+
+Fix
+   The combiner uses a NAND on the receiver outputs, and the pre-driver tapers at a fanout
+   near 2.5.
+
+7. Pad driver: pulse width collapsed at ss_cold
+===============================================
+
+Symptom
+   The current pulses, narrowed to flatten the spectrum, vanished at ss_cold.
+
+Cause
+   The narrowing used a two-gate delay, which grew from 69 to 95 ps at ss_cold, so the gate
+   never switched.
+
+Fix
+   The slow copy of each pulse is slowed by a long-channel device on VBD, whose current barely
+   moves with corner, and the switch is a low-threshold device.
+
+8. Prescaler: divided by 16 at ff_hot
+=====================================
+
+Symptom
+   The prescaler divided by 16 at ff_hot with a 150 MHz input.
+
+Cause
+   In the last TSPC stage the clock-high phase lasts 53 ns, and the floating internal node
+   leaked up about 10 mV/ns until the evaluate device switched on.
+
+Fix
+   Weak keepers: a long-channel nfet on the internal node and a weak feedback inverter on the
+   output node of each stage.
+
+9. Search model: slow and wrong in Icarus
+=========================================
+
+Symptom
+   The model took about 30 us per ring edge, and string-indexed parameter tables built wrongly
+   in Icarus 13.
+
+Cause
+   A fork and a function call per edge, and Icarus 13 gaps on case and conditional operators
+   over strings.
+
+Fix
+   The model caches the period and uses absolute-time delays, and reads its parameters into a
+   fixed array with if and else.
+
+10. BPSK block bench: inserted delay 6% short
+=============================================
+
+Symptom
+   At tt the BPSK-high path was 124.4 ps longer than the BPSK-low path, against a mean tap
+   interval of 132.4 ps, 6.1% short of the 5% row. The whole-circuit figure against half an RF
+   cycle at the same corner met its row (0.8% at 4.05 GHz).
+
+Cause
+   Not yet isolated. B is driven by the converter's sharp edges while the line stages are
+   driven by stage edges, which is suspected to shorten B's delay.
+
+Fix
+   None yet. The row is pending.
+
+11. Stage: the chain did not switch
+===================================
+
+Symptom
+   OUTN of the first stage chain stayed low.
+
+Cause
+   The kit's pfet threshold is about 1 V at l = 0.5 um, so the starving pfet was off.
+
+Fix
+   Starving pfets at l = 0.18 um, with VBP from a matching pfet diode.
+
+12. Stage: first edge after the operating point 4% slow
+=======================================================
+
+Symptom
+   The first edge down the chain was 4% slower than the following ones.
+
+Cause
+   The bottom plates of the off bits float, and clamp the first time the node falls.
+
+Fix
+   Every stage bench sends one settling wave before it measures. The whole-circuit runs flush
+   the line before every measured edge.
+
+13. Bank: non-binary steps and a 10 LSB carry
+=============================================
+
+Symptom
+   The 63 to 64 carry was 10 least steps.
+
+Cause
+   The switch junction in series lowers the series-string bits more than the parallel ones,
+   and the bit 6 switch, drawn with two fingers, had less junction.
+
+Fix
+   Every bank switch has one finger of 0.65 um for each square, and the bit 0 switch is
+   0.84 um to hold the least step at or below 0.21% at high C. Carries of 3.3 to 8.7 least
+   steps remain and are pending.
+
+14. Bias: held VBN drifted
+==========================
+
+Symptom
+   VBN held on its decoupling drifted 115 uV over 34 PRF windows, and up to 28 uV a window at
+   ss_cold after two-sided dummies were added.
+
+Cause
+   Channel charge from the switch, dummies switching in the wrong order, and settling kicks in
+   the mirrors.
+
+Fix
+   VBN and VBP are regulated continuously. EN gates only the driver bias.
+
+15. Bias: line current spread 1.8 times across corners
+======================================================
+
+Symptom
+   The line current at a fixed setting spread by a factor of 1.8 over the corners.
+
+Cause
+   Short pfet mirrors, chosen for fast settling, changed ratio with VDD through drain-induced
+   threshold shift.
+
+Fix
+   Long mirrors of l = 2 and 4 um.
+
+16. Stage: delay mismatch sigma 7.6 to 15%
+==========================================
+
+Symptom
+   The first mismatch runs gave a stage delay sigma of 7.6 to 15%.
+
+Cause
+   Tiny VBN and VBP diodes set the current of every stage at once, so their mismatch moved the
+   whole line.
+
+Fix
+   Stacked diodes of 4 nfets and 16 pfets. The sigma is 1.87% at tt, against the 0.3% design
+   target and the 2% limit, and most of it is common to all stages.

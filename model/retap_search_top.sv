@@ -32,21 +32,7 @@ module retap_search_top;
     .HARMONIC_CLOSURES(harmonic_closures), .RING_DIV(ring_div)
   );
 
-  // ---------------------------------------------------------------------------
-  // PRF clock
-  // ---------------------------------------------------------------------------
-
-  real clk_next_ns;
-
-  initial begin
-    clk         = 1'b0;
-    clk_next_ns = 0.0;
-    forever begin
-      clk_next_ns += CLK_PERIOD_NS / 2.0;
-      #(clk_next_ns - $realtime);
-      clk = ~clk;
-    end
-  end
+  retap_prf_clock #(.PERIOD_NS(CLK_PERIOD_NS)) prf_clock (.CLK(clk));
 
   // ---------------------------------------------------------------------------
   // Search

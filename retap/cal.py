@@ -22,7 +22,7 @@ CHANNELS = (
 MAX_STEP = "5p"
 
 # Time the flush may take before the return stage takes over, by process corner.
-FLUSH_ALLOWANCE = {"ss": 21e-9, "tt": 14e-9, "ff": 12e-9}
+FLUSH_ALLOWANCE = {"ss": 21e-9, "tt": 14e-9, "ff": 16e-9}
 
 # Reference setting of the loading run, mid-bank at the second range.
 REFERENCE = {"range": 1, "code": 64}
@@ -86,22 +86,29 @@ def run_settled(deck, folder, name, measures_may_fail=False):
     """Run a whole-circuit deck from an operating point found with a stronger shunt.
 
     The nodes between series MIM squares have no DC path, and with the 10 Gohm shunt the solver
-    often fails to find the operating point of the whole circuit. A first run finds it with a
-    100 Mohm shunt and writes every node voltage, and the real run starts from those values as
-    nodesets, so its own operating point converges at once.
+    often fails to find the operating point of the whole circuit, even from nodesets. A first
+    run finds it with a stronger shunt (100 Mohm, then 10 and 1 Mohm where that fails) and
+    writes every node voltage, and the real run holds those values as initial conditions while
+    it solves its own operating point.
     """
     nodes = folder / f"{name}_nodes.txt"
     probe = re.sub(r"(?ms)^\.save.*?^\.endc\s*$", "", deck)
     probe = re.sub(r"(?m)^\.tran\b.*$", "", probe)
     probe = re.sub(r"(?m)^\.meas\b.*$", "", probe)
-    probe = re.sub(r"(?m)^(\.option\s+rshunt=)\S+", r"\g<1>1e8", probe)
     probe = re.sub(r"(?m)^\.end\s*$", f".control\nop\nwrnodev {nodes}\n.endc\n.end", probe)
-    run_ngspice(probe, folder, f"{name}_op")
-    if not nodes.exists():
-        raise BenchError(f"the operating-point run of {folder / name} wrote no node voltages")
-    nodeset = folder / f"{name}_nodeset.inc"
-    nodeset.write_text(re.sub(r"(?m)^\.ic ", ".nodeset ", nodes.read_text()))
-    deck = re.sub(r"(?m)^\.end\s*$", f".include {nodeset}\n.end", deck)
+    tried = []
+    for shunt in ("1e8", "1e7", "1e6"):
+        nodes.unlink(missing_ok=True)
+        try:
+            run_ngspice(re.sub(r"(?m)^(\.option\s+rshunt=)\S+", rf"\g<1>{shunt}", probe),
+                        folder, f"{name}_op")
+        except BenchError as error:
+            tried.append(f"{shunt} ohm: {error}")
+        if nodes.exists():
+            break
+    else:
+        raise BenchError(f"no operating point for {folder / name}: {'; '.join(tried)}")
+    deck = re.sub(r"(?m)^\.end\s*$", f".include {nodes}\n.end", deck)
     return run_ngspice(deck, folder, name, measures_may_fail)
 
 
@@ -266,43 +273,68 @@ def window(time, values, start, stop):
 
 
 def figures(env, label, centre, pick, times, time, columns):
+    """The figures of one channel, and the reasons for any that could not be measured.
+
+    The groups are measured apart, so a ring that never reaches four cycles still leaves the
+    pulse figures, and the other way round.
+    """
     vdd, vdrv = env["vdd"], env["vdrv"]
-    out = {}
+    first, second = times["first"], times["second"]
+    out, misses = {}, []
+
+    def group(name, measure_group):
+        try:
+            measure_group()
+        except (BenchError, measure.MeasureError) as error:
+            misses.append(f"{name}: {error}")
 
     # pulse with BPSK low
-    first, second = times["first"], times["second"]
-    burst_time, burst = window(time, columns["load"], first + 0.5e-9, first + BURST_SPAN)
-    fc, bandwidth = measure.spectrum_centroid(burst_time, burst)
-    out[f"fc_{label}_err_ppm"] = abs(fc - centre) / centre * 1e6
-    out[f"bw_{label}_mhz"] = bandwidth / 1e6
-    out[f"vpp_{label}_mv"] = (burst.max() - burst.min()) * 1e3
-    out[f"cycles_{label}"] = measure.burst_cycles(burst_time, burst, idle=vdrv)
-    out[f"fc_{label}_mhz"] = fc / 1e6
+    def pulse():
+        burst_time, burst = window(time, columns["load"], first + 0.5e-9, first + BURST_SPAN)
+        fc, bandwidth = measure.spectrum_centroid(burst_time, burst)
+        out[f"fc_{label}_mhz"] = fc / 1e6
+        out[f"fc_{label}_err_ppm"] = abs(fc - centre) / centre * 1e6
+        out[f"bw_{label}_mhz"] = bandwidth / 1e6
+        out[f"vpp_{label}_mv"] = (burst.max() - burst.min()) * 1e3
+        out[f"model_{label}_err_ppm"] = abs(pick["fc_hz"] - fc) / fc * 1e6
+        out[f"cycles_{label}"] = measure.burst_cycles(burst_time, burst, idle=vdrv)
 
     # pulse with BPSK high
-    shift = measure.burst_shift((time, columns["load"], first), (time, columns["load"], second),
-                                BURST_SPAN)
-    out[f"bpsk_{label}_err_pct"] = measure.bpsk_error_pct(shift, fc)
+    def bpsk():
+        fc = out[f"fc_{label}_mhz"] * 1e6
+        shift = measure.burst_shift((time, columns["load"], first), (time, columns["load"], second),
+                                    BURST_SPAN)
+        out[f"bpsk_{label}_err_pct"] = measure.bpsk_error_pct(shift, fc)
 
     # ring mode
-    crossings = measure.crossings(time, columns["ring_oe"], vdd / 2, "rise")
-    if crossings.size == 0:
-        raise BenchError("the return stage was never enabled")
-    handover = float(crossings[0])
-    ring_time, ring = window(time, columns["tap0p"], handover, times["cal_off"])
-    start = measure.ring_startup(ring_time, ring, handover, vdd)
-    out[f"ring_start_{label}_ns"] = start * 1e9
-    period = measure.ring_period(ring_time, ring, handover + start + 0.5 * (ring_time[-1] - handover - start) / RING_PERIODS)
-    out[f"ring_{label}_err_ppm"] = abs(18 / period - fc) / fc * 1e6
+    def ring():
+        crossings = measure.crossings(time, columns["ring_oe"], vdd / 2, "rise")
+        if crossings.size == 0:
+            raise BenchError("the return stage was never enabled")
+        handover = float(crossings[0])
+        ring_time, ring_wave = window(time, columns["tap0p"], handover, times["cal_off"])
+        start = measure.ring_startup(ring_time, ring_wave, handover, vdd)
+        out[f"ring_start_{label}_ns"] = start * 1e9
 
-    # model at the chosen code
-    out[f"model_{label}_err_ppm"] = abs(pick["fc_hz"] - fc) / fc * 1e6
+        # skip half a ring period after the first full-swing cycle
+        settled = handover + start
+        half_period = 0.5 * (ring_time[-1] - settled) / RING_PERIODS
+        period = measure.ring_period(ring_time, ring_wave, settled + half_period)
+        fc = out[f"fc_{label}_mhz"] * 1e6
+        out[f"ring_{label}_err_ppm"] = abs(18 / period - fc) / fc * 1e6
 
     # energy of the BPSK-low pulse over its whole PRF period
-    supplies = [(-columns["i_vdd"], vdd), (-columns["i_vdrv"], vdrv)]
-    out[f"energy_{label}_pj"] = measure.energy_per_pulse(
-        time, supplies, first - 0.3e-9, second - 0.3e-9, (first + 12e-9, second - 0.3e-9))
-    return out
+    def energy():
+        supplies = [(-columns["i_vdd"], vdd), (-columns["i_vdrv"], vdrv)]
+        out[f"energy_{label}_pj"] = measure.energy_per_pulse(
+            time, supplies, first - 0.3e-9, second - 0.3e-9, (first + 12e-9, second - 0.3e-9))
+
+    group("pulse", pulse)
+    if f"fc_{label}_mhz" in out:
+        group("bpsk", bpsk)
+        group("ring", ring)
+    group("energy", energy)
+    return out, misses
 
 
 # ------------------------------------------------------------------ main
@@ -319,11 +351,13 @@ def channel(env, label, centre, ch):
         lines += [f"range_{label} = {int(pick['range'])}", f"code_{label} = {int(pick['code'])}",
                   f"status_{label} = {int(pick['status'])}"]
         times, time, columns = fire(env, label, ch, pick, 0.5 / pick["fc_hz"])
-        lines += [f"{name} = {value:.6g}"
-                  for name, value in figures(env, label, centre, pick, times, time, columns).items()]
-    except (BenchError, measure.MeasureError) as error:
-        return lines, f"{label}: {error}"
-    return lines, None
+        values, misses = figures(env, label, centre, pick, times, time, columns)
+        lines += [f"{name} = {value:.6g}" for name, value in values.items()]
+    except measure.MeasureError as error:
+        misses = [str(error)]
+    except BenchError as error:
+        return lines, [], f"{label}: {error}"
+    return lines, [f"{label}: {miss}" for miss in misses], None
 
 
 def main():
@@ -334,9 +368,13 @@ def main():
         jobs = [pool.submit(channel, env, *entry) for entry in CHANNELS]
         results = [job.result() for job in jobs]
 
+    # A figure that could not be measured is left out, so its row fails as not measured; a
+    # simulation that failed fails the bench.
     failures = []
-    for lines, failure in results:
+    for lines, misses, failure in results:
         print("\n".join(lines))
+        for miss in misses:
+            print(f"cal: not measured, {miss}", file=sys.stderr)
         if failure:
             failures.append(failure)
     if failures:

@@ -187,15 +187,20 @@ def spectrum_centroid(time, voltage, f_min=2e9, step=1e-12, resolution=0.1e6):
 
 # ------------------------------------------------------------------ ring
 
-def ring_period(time, voltage, start, cycles=4):
-    """Mean period of the mid-level rising crossings after start, over at least cycles cycles."""
+def _rises_after(time, voltage, start):
+    """The waveform from start on, and its mid-level rising crossings."""
     time, voltage = _check_waveform(time, voltage)
     after = time >= start
     if after.sum() < 2:
         raise MeasureError("no samples after %.4g s" % start)
     t = time[after]
     v = voltage[after]
-    rises = crossings(t, v, 0.5 * (v.max() + v.min()), "rise")
+    return t, v, crossings(t, v, 0.5 * (v.max() + v.min()), "rise")
+
+
+def ring_period(time, voltage, start, cycles=4):
+    """Mean period of the mid-level rising crossings after start, over at least cycles cycles."""
+    _, _, rises = _rises_after(time, voltage, start)
     if rises.size < cycles + 1:
         raise MeasureError("%d whole cycles after %.4g s, at least %d needed"
                            % (max(rises.size - 1, 0), start, cycles))
@@ -208,15 +213,9 @@ def ring_startup(time, voltage, start, swing):
     A cycle runs from one mid-level rising crossing to the next, and the time returned is that
     of its first crossing.
     """
-    time, voltage = _check_waveform(time, voltage)
     if swing <= 0:
         raise MeasureError("full swing must be positive, not %g" % swing)
-    after = time >= start
-    if after.sum() < 2:
-        raise MeasureError("no samples after %.4g s" % start)
-    t = time[after]
-    v = voltage[after]
-    rises = crossings(t, v, 0.5 * (v.max() + v.min()), "rise")
+    t, v, rises = _rises_after(time, voltage, start)
     for first, second in zip(rises[:-1], rises[1:]):
         inside = (t >= first) & (t <= second)
         if v[inside].max() - v[inside].min() >= 0.9 * swing:

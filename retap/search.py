@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-SOURCES = ("model/retap_line.sv", "rtl/retap_cal.sv", "model/retap_search_top.sv")
+SOURCES = ("model/retap_line.sv", "model/retap_prf_clock.sv", "rtl/retap_cal.sv", "model/retap_search_top.sv")
 
 CLK_HZ = 16.7e6
 GATE_PERIODS = 8192

@@ -41,21 +41,7 @@ module tb_retap_cal;
     .HARMONIC_CLOSURES(harmonic_closures), .RING_DIV(ring_div)
   );
 
-  // ---------------------------------------------------------------------------
-  // PRF clock
-  // ---------------------------------------------------------------------------
-
-  real clk_next_ns;
-
-  initial begin
-    clk         = 1'b0;
-    clk_next_ns = 0.0;
-    forever begin
-      clk_next_ns += CLK_PERIOD_NS / 2.0;
-      #(clk_next_ns - $realtime);
-      clk = ~clk;
-    end
-  end
+  retap_prf_clock #(.PERIOD_NS(CLK_PERIOD_NS)) prf_clock (.CLK(clk));
 
   // ---------------------------------------------------------------------------
   // Monitors

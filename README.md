@@ -41,22 +41,22 @@ loads; the array is not drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Figure at tt | Source | Run |
 |---|---|---|---|---|
-| RF cycles in the 4.05 GHz burst | exactly 8 | @cycles_4p05@ | schematic | `make demo`, 2026-12-20 |
-| Calibrated centre frequency, 3.45 GHz | within 6000 ppm | @fc_3p45_err_ppm@ ppm | schematic, code from the model | same |
-| Calibrated centre frequency, 4.05 GHz | within 6000 ppm | @fc_4p05_err_ppm@ ppm | schematic, code from the model | same |
-| Ring estimate against pulse, 3.45 GHz | within 2000 ppm | @ring_3p45_err_ppm@ ppm | schematic | same |
-| Ring estimate against pulse, 4.05 GHz | within 2000 ppm | @ring_4p05_err_ppm@ ppm | schematic | same |
-| DB-BPSK delay error, 3.45 GHz | within 5% | @bpsk_3p45_err_pct@ % | schematic | same |
-| DB-BPSK delay error, 4.05 GHz | within 5% | @bpsk_4p05_err_pct@ % | schematic | same |
-| -10 dB bandwidth, 3.45 GHz | at least 500 MHz | @bw_3p45_mhz@ MHz | schematic | same |
-| -10 dB bandwidth, 4.05 GHz | at least 500 MHz | @bw_4p05_mhz@ MHz | schematic | same |
-| Output peak-to-peak, 3.45 GHz | at least 300 mV | @vpp_3p45_mv@ mV | schematic | same |
-| Output peak-to-peak, 4.05 GHz | at least 300 mV | @vpp_4p05_mv@ mV | schematic | same |
-| Energy per pulse, 3.45 GHz | at most 100 pJ | @energy_3p45_pj@ pJ | schematic | same |
-| Energy per pulse, 4.05 GHz | at most 100 pJ | @energy_4p05_pj@ pJ | schematic | same |
-| Ring start-up, 3.45 GHz code | at most 10 ns | @ring_start_3p45_ns@ ns | schematic | same |
-| Model against transistors, 3.45 GHz | within 2000 ppm | @model_3p45_err_ppm@ ppm | model and schematic | same |
-| Model against transistors, 4.05 GHz | within 2000 ppm | @model_4p05_err_ppm@ ppm | model and schematic | same |
+| RF cycles in the 4.05 GHz burst | exactly 8 | 8 | schematic | `make demo` (signoff sim, cal bench, tt), 2026-12-20 |
+| Calibrated centre frequency, 3.45 GHz | within 6000 ppm | 3046 ppm | schematic, code from the model | same |
+| Calibrated centre frequency, 4.05 GHz | within 6000 ppm | 2737 ppm | schematic, code from the model | same |
+| Ring estimate against pulse, 3.45 GHz | within 2000 ppm | 15030 ppm | schematic | same |
+| Ring estimate against pulse, 4.05 GHz | within 2000 ppm | 15349 ppm | schematic | same |
+| DB-BPSK delay error, 3.45 GHz | within 5% | 4.41 % | schematic | same |
+| DB-BPSK delay error, 4.05 GHz | within 5% | 0.79 % | schematic | same |
+| -10 dB bandwidth, 3.45 GHz | at least 500 MHz | 642 MHz | schematic | same |
+| -10 dB bandwidth, 4.05 GHz | at least 500 MHz | 753 MHz | schematic | same |
+| Output peak-to-peak, 3.45 GHz | at least 300 mV | 463 mV | schematic | same |
+| Output peak-to-peak, 4.05 GHz | at least 300 mV | 465 mV | schematic | same |
+| Energy per pulse, 3.45 GHz | at most 100 pJ | 63.7 pJ | schematic | same |
+| Energy per pulse, 4.05 GHz | at most 100 pJ | 60.1 pJ | schematic | same |
+| Ring start-up, 3.45 GHz code | at most 10 ns | 0.48 ns | schematic | same |
+| Model against transistors, 3.45 GHz | within 2000 ppm | 1114 ppm | model and schematic | same |
+| Model against transistors, 4.05 GHz | within 2000 ppm | 2718 ppm | model and schematic | same |
 
 The other corners, the mismatch run and the rows still unmet are printed by `signoff run` and
 listed in signoff/pending with their reasons.
