@@ -35,7 +35,7 @@ coeb ring_oeb 0 20f
 .meas tran bbm_entry trig v(pass_d) val={vdd/2} fall=1 targ v(ring_oe) val={vdd/2} rise=1
 .meas tran bbm_exit trig v(ring_oe) val={vdd/2} fall=1 targ v(pass_d) val={vdd/2} rise=1
 * A TRIG held high past the burst keeps the window open for the reset wave.
-.meas tran en_long_min min v(en) from=45.5n to=79n
+.meas tran en_long_min min v(en) from=46.5n to=79n
 .meas tran en_long_off trig v(last) val={vdd/2} fall=2 targ v(en) val={vdd/2} fall=3
 .meas tran en_hold_pct param='en_long_min/vdd*100'
 .meas tran en_long_off_ps param='en_long_off*1e12'

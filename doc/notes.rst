@@ -17,8 +17,12 @@ Cause
    on some 500 such nodes the matrix was too poorly conditioned for the solver.
 
 Fix
-   The shunt is 10 Gohm (spice option rshunt). The operating point then converges directly,
-   and a held bias rail moves only a few uV over a PRF period.
+   The shunt is 10 Gohm (spice option rshunt), which moves a held rail by only a few uV over a
+   PRF period. That alone still failed at ss_hot_low and for some codes, even from nodesets,
+   so every whole-circuit run first finds its operating point with a stronger shunt (100 Mohm,
+   or 1 Mohm where that fails), writes every node voltage, and the real run holds those as
+   initial conditions while it solves its own operating point. A failed operating point still
+   writes its file, with NaN for every node, so such a file is refused.
 
 2. Whole circuit: no burst at the load
 ======================================
@@ -233,3 +237,32 @@ Cause
 Fix
    Stacked diodes of 4 nfets and 16 pfets. The sigma is 1.87% at tt, against the 0.3% design
    target and the 2% limit, and most of it is common to all stages.
+
+17. Control bench: long-TRIG window read low at the slow corners
+================================================================
+
+Symptom
+   The bias window held through a 30 ns TRIG read 71% of VDD at ss_cold and 85% at
+   ss_hot_low, against 99% elsewhere.
+
+Cause
+   The measure window opened 0.4 ns after TRIG rose, while EN was still rising at the slow
+   corners (EN turns on 0.42 ns after TRIG at ss_cold).
+
+Fix
+   The window opens 1.4 ns after TRIG.
+
+18. Calibration bench: too few ring cycles at ff_cold_high
+==========================================================
+
+Symptom
+   At ff_cold_high the ring period could not be measured ("3 whole cycles, at least 4
+   needed").
+
+Cause
+   The flush there takes 15.2 ns, longer than the 12 ns the bench allowed at the fast corners,
+   so the ring ran for less time than planned.
+
+Fix
+   The fast corners allow 16 ns. Each group of figures (pulse, BPSK, ring, energy) is measured
+   on its own, so a ring that cannot be measured leaves the pulse figures standing.

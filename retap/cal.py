@@ -87,7 +87,7 @@ def run_settled(deck, folder, name, measures_may_fail=False):
 
     The nodes between series MIM squares have no DC path, and with the 10 Gohm shunt the solver
     often fails to find the operating point of the whole circuit, even from nodesets. A first
-    run finds it with a stronger shunt (100 Mohm, then 10 and 1 Mohm where that fails) and
+    run finds it with a stronger shunt (100 Mohm, or 1 Mohm where that fails) and
     writes every node voltage, and the real run holds those values as initial conditions while
     it solves its own operating point.
     """
@@ -97,14 +97,15 @@ def run_settled(deck, folder, name, measures_may_fail=False):
     probe = re.sub(r"(?m)^\.meas\b.*$", "", probe)
     probe = re.sub(r"(?m)^\.end\s*$", f".control\nop\nwrnodev {nodes}\n.endc\n.end", probe)
     tried = []
-    for shunt in ("1e8", "1e7", "1e6"):
+    for shunt in ("1e8", "1e6"):
         nodes.unlink(missing_ok=True)
         try:
             run_ngspice(re.sub(r"(?m)^(\.option\s+rshunt=)\S+", rf"\g<1>{shunt}", probe),
                         folder, f"{name}_op")
         except BenchError as error:
             tried.append(f"{shunt} ohm: {error}")
-        if nodes.exists():
+        # A failed operating point still writes its file, with NaN for every node.
+        if nodes.exists() and not re.search(r"(?i)\bnan\b", nodes.read_text()):
             break
     else:
         raise BenchError(f"no operating point for {folder / name}: {'; '.join(tried)}")

@@ -77,7 +77,9 @@ make setup test
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 pending list, signoff/pending, which CI prints.
 
-CI (`.ci/run`) takes @ci_minutes@ minutes of wall time on 8 cores (run of 2026-12-20).
+`signoff run` took 58 minutes of wall time on 8 cores in the run of 2026-12-20 (355 CPU minutes),
+so CI (`.ci/run`) takes about an hour there. That is over the plan's 30 minutes and would pass
+120 minutes on 2 cores, so it stands in the pending list.
 
 ## 4. Layout of the repository
 
