@@ -266,3 +266,19 @@ Cause
 Fix
    The fast corners allow 16 ns. Each group of figures (pulse, BPSK, ring, energy) is measured
    on its own, so a ring that cannot be measured leaves the pulse figures standing.
+
+19. Calibration bench: whole circuit fails to start at ss_hot_low and ff_cold_high
+==================================================================================
+
+Symptom
+   At ss_hot_low the loading run of the 3.45 GHz channel stopped at t = 0.25 fs with "timestep
+   too small", the load at -7e7 V. At ff_cold_high the 100 Mohm operating point of the 4.05 GHz
+   loading run took about 14 minutes to fail. Both corners give no calibration figures yet.
+
+Cause
+   Not isolated. The 100 Mohm operating point failed with a singular matrix at the body of the
+   VBP diode stack in the bias cell, and the 1 Mohm operating point then held as initial
+   conditions is not consistent with the real circuit at t = 0.
+
+Fix
+   None yet. Every calibration row is pending with this reason.

@@ -58,8 +58,10 @@ loads; the array is not drawn yet, so no figure comes from an extracted layout.
 | Model against transistors, 3.45 GHz | within 2000 ppm | 1114 ppm | model and schematic | same |
 | Model against transistors, 4.05 GHz | within 2000 ppm | 2718 ppm | model and schematic | same |
 
-The other corners, the mismatch run and the rows still unmet are printed by `signoff run` and
-listed in signoff/pending with their reasons.
+The whole circuit runs at tt, ss_cold and ff_hot. At ss_hot_low and ff_cold_high it does not
+start yet, so every calibration row is pending. The other corners, the mismatch run (stage delay
+sigma 1.87% of the mean over 30 samples, limit 2%) and the rows still unmet are printed by
+`signoff run` and listed in signoff/pending with their reasons.
 
 ## 3. Use
 
