@@ -60,7 +60,7 @@ loads; the array is not drawn yet, so no figure comes from an extracted layout.
 
 The whole circuit runs at tt, ss_cold and ff_hot. At ss_hot_low and ff_cold_high it does not
 start yet, so every calibration row is pending. The other corners, the mismatch run (stage delay
-sigma 1.87% of the mean over 30 samples, limit 2%) and the rows still unmet are printed by
+sigma 1.87% of the mean over 30 samples in the signoff run of 2026-12-20, limit 2%) and the rows still unmet are printed by
 `signoff run` and listed in signoff/pending with their reasons.
 
 ## 3. Use
