@@ -273,7 +273,9 @@ Fix
 Symptom
    At ss_hot_low the loading run of the 3.45 GHz channel stopped at t = 0.25 fs with "timestep
    too small", the load at -7e7 V. At ff_cold_high the 100 Mohm operating point of the 4.05 GHz
-   loading run took about 14 minutes to fail. Both corners give no calibration figures yet.
+   loading run took about 14 minutes to fail before the 1 Mohm one converged. At ss_hot_low the
+   4.05 GHz channel ran, but its burst never reached the load (1 uV). The ss_hot_low corner
+   gives no calibration figures yet.
 
 Cause
    Not isolated. The 100 Mohm operating point failed with a singular matrix at the body of the

@@ -292,13 +292,15 @@ def figures(env, label, centre, pick, times, time, columns):
     # pulse with BPSK low
     def pulse():
         burst_time, burst = window(time, columns["load"], first + 0.5e-9, first + BURST_SPAN)
+        # cycles first, because it refuses a load that never moved, where a spectrum is noise
+        cycles = measure.burst_cycles(burst_time, burst, idle=vdrv)
         fc, bandwidth = measure.spectrum_centroid(burst_time, burst)
         out[f"fc_{label}_mhz"] = fc / 1e6
         out[f"fc_{label}_err_ppm"] = abs(fc - centre) / centre * 1e6
         out[f"bw_{label}_mhz"] = bandwidth / 1e6
         out[f"vpp_{label}_mv"] = (burst.max() - burst.min()) * 1e3
         out[f"model_{label}_err_ppm"] = abs(pick["fc_hz"] - fc) / fc * 1e6
-        out[f"cycles_{label}"] = measure.burst_cycles(burst_time, burst, idle=vdrv)
+        out[f"cycles_{label}"] = cycles
 
     # pulse with BPSK high
     def bpsk():
