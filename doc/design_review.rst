@@ -93,7 +93,8 @@ the design and the test or run that covers it. A finding whose cover comes in la
 ============================
 
 A second reading of the plan raised five more cases. Each is listed with what a simulation
-showed and where it now stands.
+showed and where it now stands. The figures come from `signoff sim` of the pulse, stage, ctrl
+and cal benches on 2026-12-20.
 
 .. list-table::
    :header-rows: 1

@@ -4,6 +4,9 @@ retap design failure notes
 
 Each note gives the symptom, the cause and the fix of a design failure met while building retap.
 
+The figures come from runs of 2026-12-20: `signoff sim` of the bench named in each note, or
+ngspice runs of the same decks with signoff's corner headers.
+
 1. Whole circuit: no operating point
 ====================================
 
