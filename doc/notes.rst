@@ -21,11 +21,8 @@ Cause
 
 Fix
    The shunt is 10 Gohm (spice option rshunt), which moves a held rail by only a few uV over a
-   PRF period. That alone still failed at ss_hot_low and for some codes, even from nodesets,
-   so every whole-circuit run first finds its operating point with a stronger shunt (100 Mohm,
-   or 1 Mohm where that fails), writes every node voltage, and the real run holds those as
-   initial conditions while it solves its own operating point. A failed operating point still
-   writes its file, with NaN for every node, so such a file is refused.
+   PRF period. That alone still failed at the cold corners; note 19 gives the start that
+   replaced the stronger-shunt fallback of the first circuit.
 
 2. Whole circuit: no burst at the load
 ======================================
@@ -276,14 +273,21 @@ Fix
 Symptom
    At ss_hot_low the loading run of the 3.45 GHz channel stopped at t = 0.25 fs with "timestep
    too small", the load at -7e7 V. At ff_cold_high the 100 Mohm operating point of the 4.05 GHz
-   loading run took about 14 minutes to fail before the 1 Mohm one converged. At ss_hot_low the
-   4.05 GHz channel ran, but its burst never reached the load (1 uV). The ss_hot_low corner
-   gives no calibration figures yet.
+   loading run took about 14 minutes to fail before the 1 Mohm one converged.
 
 Cause
-   Not isolated. The 100 Mohm operating point failed with a singular matrix at the body of the
-   VBP diode stack in the bias cell, and the 1 Mohm operating point then held as initial
-   conditions is not consistent with the real circuit at t = 0.
+   Newton from a cold start does not converge on the whole circuit at the cold corners, nor at
+   tt within ngspice's default 100 iterations. Removing the stage array let it converge, and a
+   17-stage chain alone needed gmin stepping, so the long chain of high-gain stages is the hard
+   part, not the floating MIM nodes. gmin and source stepping then spent minutes before failing.
+   The fallback held a 1 Mohm operating point as initial conditions, which is not the circuit's
+   own (VBP at 0.25 V against 0.75 V), and at ss_hot_low those values blew up at t = 0.
 
 Fix
-   None yet. Every calibration row is pending with this reason.
+   A probe of the same circuit, with the project's 10 Gohm shunt, skips gmin and source stepping
+   and takes ngspice's transient operating point (14 to 21 s a run). The real run reads its node
+   voltages as nodesets, a starting guess only, and converges to its own operating point by
+   Newton with up to 500 iterations. A real run that falls back on a transient operating point
+   fails the bench. Scratch runs of one channel each (2026-12-21, the corner's signoff models
+   and cells) then gave every figure at tt (4.05 GHz), ss_hot_low (3.45 GHz) and ff_cold_high
+   (4.05 GHz). The tt figures equal those of the README's run.

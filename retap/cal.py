@@ -1,7 +1,6 @@
 # ==============================================================================
 # cal.py  calibration bench: characterise, search on the model, fire
 # ==============================================================================
-import concurrent.futures
 import os
 import re
 import subprocess
@@ -17,6 +16,12 @@ CHANNELS = (
     ("4p05", 4.05e9, 1),
     ("4p65", 4.65e9, 2),
 )
+
+# The probe skips gmin and source stepping, which fail slowly at the cold corners, and goes
+# straight to the transient operating point. The real run starts Newton from the probe's node
+# voltages, which at tt takes more than ngspice's default 100 iterations.
+PROBE_OPTIONS = "gminsteps=0 srcsteps=0"
+SETTLED_OPTIONS = "itl1=500"
 
 # Transient with a 5 ps maximum step, because a 20 ps step moved a ring period by 800 ppm.
 MAX_STEP = "5p"
@@ -83,34 +88,37 @@ def run_ngspice(deck, folder, name, measures_may_fail=False):
 
 
 def run_settled(deck, folder, name, measures_may_fail=False):
-    """Run a whole-circuit deck from an operating point found with a stronger shunt.
+    """Run a whole-circuit deck from its own operating point, found from a guided start.
 
-    The nodes between series MIM squares have no DC path, and with the 10 Gohm shunt the solver
-    often fails to find the operating point of the whole circuit, even from nodesets. A first
-    run finds it with a stronger shunt (100 Mohm, or 1 Mohm where that fails) and
-    writes every node voltage, and the real run holds those values as initial conditions while
-    it solves its own operating point.
+    Newton from a cold start does not converge on the whole circuit at the cold corners, and
+    ngspice's gmin and source stepping then take minutes before they fail. A probe of the same
+    circuit, shunt included, goes straight to ngspice's transient operating point and writes
+    every node voltage. The real run reads those as nodesets, a starting guess only, and must
+    converge to its own operating point by Newton or gmin stepping; a real run that falls back
+    on the transient operating point fails the bench.
     """
     nodes = folder / f"{name}_nodes.txt"
     probe = re.sub(r"(?ms)^\.save.*?^\.endc\s*$", "", deck)
     probe = re.sub(r"(?m)^\.tran\b.*$", "", probe)
     probe = re.sub(r"(?m)^\.meas\b.*$", "", probe)
+    probe, found = re.subn(r"(?m)^(\.option\s+rshunt=.*)$", rf"\g<1> {PROBE_OPTIONS}", probe, count=1)
+    if not found:
+        raise BenchError(f"the deck of {folder / name} sets no .option rshunt line")
     probe = re.sub(r"(?m)^\.end\s*$", f".control\nop\nwrnodev {nodes}\n.endc\n.end", probe)
-    tried = []
-    for shunt in ("1e8", "1e6"):
-        nodes.unlink(missing_ok=True)
-        try:
-            run_ngspice(re.sub(r"(?m)^(\.option\s+rshunt=)\S+", rf"\g<1>{shunt}", probe),
-                        folder, f"{name}_op")
-        except BenchError as error:
-            tried.append(f"{shunt} ohm: {error}")
-        # A failed operating point still writes its file, with NaN for every node.
-        if nodes.exists() and not re.search(r"(?i)\bnan\b", nodes.read_text()):
-            break
-    else:
-        raise BenchError(f"no operating point for {folder / name}: {'; '.join(tried)}")
-    deck = re.sub(r"(?m)^\.end\s*$", f".include {nodes}\n.end", deck)
-    return run_ngspice(deck, folder, name, measures_may_fail)
+    nodes.unlink(missing_ok=True)
+    run_ngspice(probe, folder, f"{name}_op")
+    # A failed operating point still writes its file, with NaN for every node.
+    if not nodes.exists() or re.search(r"(?i)\bnan\b", nodes.read_text()):
+        raise BenchError(f"the probe found no operating point for {folder / name}")
+
+    guesses = folder / f"{name}_nodeset.txt"
+    guesses.write_text(re.sub(r"(?m)^\.ic\b", ".nodeset", nodes.read_text()))
+    deck = re.sub(r"(?m)^(\.option\s+rshunt=.*)$", rf"\g<1> {SETTLED_OPTIONS}", deck, count=1)
+    deck = re.sub(r"(?m)^\.end\s*$", f".include {guesses}\n.end", deck)
+    log = run_ngspice(deck, folder, name, measures_may_fail)
+    if re.search(r"(?i)transient op started", log):
+        raise BenchError(f"{folder / name} found no operating point of its own from the probe's nodesets")
+    return log
 
 
 def printed(log, name):
@@ -366,10 +374,9 @@ def channel(env, label, centre, ch):
 def main():
     env = corner()
 
-    # One ngspice process a channel, each on one thread.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CHANNELS)) as pool:
-        jobs = [pool.submit(channel, env, *entry) for entry in CHANNELS]
-        results = [job.result() for job in jobs]
+    # Channels run one after the other. signoff runs the five corners side by side, and a
+    # whole-circuit ngspice run holds about 1.5 GB, so three at a corner filled the machine.
+    results = [channel(env, *entry) for entry in CHANNELS]
 
     # A figure that could not be measured is left out, so its row fails as not measured; a
     # simulation that failed fails the bench.
