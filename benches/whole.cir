@@ -65,9 +65,11 @@ rload load vdrv 50
 xcount ring_div 0 0 vdd vdd ring_div_b sky130_fd_sc_hd__inv_1
 
 .save v(load) v(trig) v(xdut.tap0p) v(xdut.ring_oe) i(vvdd) i(vvdrv)
++ v(xdut.tap1p) v(xdut.tap1n) v(xdut.tap16p) v(xdut.tap16n)
 .tran 1p @stop@ 0 @step@
 .control
 run
 wrdata @waves@ v(load) v(trig) v(xdut.tap0p) v(xdut.ring_oe) i(vvdd) i(vvdrv)
++ v(xdut.tap1p) v(xdut.tap1n) v(xdut.tap16p) v(xdut.tap16n)
 .endc
 .end

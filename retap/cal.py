@@ -31,9 +31,10 @@ FLUSH_ALLOWANCE = {"ss": 21e-9, "tt": 14e-9, "ff": 16e-9}
 
 # Reference setting of the loading run, mid-bank at the second range.
 REFERENCE = {"range": 1, "code": 64}
-WAVES = ["load", "trig", "tap0p", "ring_oe", "i_vdd", "i_vdrv"]
+WAVES = ["load", "trig", "tap0p", "ring_oe", "i_vdd", "i_vdrv", "tap1p", "tap1n", "tap16p", "tap16n"]
 
 RING_PERIODS = 5.5
+TAP_HOPS = 15
 TRIG_HIGH = 5e-9
 TRIG_PERIOD = 15e-9
 LINE_REST = 5e-9
@@ -333,6 +334,15 @@ def figures(env, label, centre, pick, times, time, columns):
         period = measure.ring_period(ring_time, ring_wave, settled + half_period)
         fc = out[f"fc_{label}_mhz"] * 1e6
         out[f"ring_{label}_err_ppm"] = abs(18 / period - fc) / fc * 1e6
+        out[f"ring_drift_{label}_ppm"] = measure.ring_drift(ring_time, ring_wave, settled + half_period)
+
+        # Split of the ring error: the ring's stage delay against the launch wave's mean tap
+        # interval (line timing), and the centroid against that interval (shaping).
+        tap_delay = measure.tap_interval((time, columns["tap1p"], columns["tap1n"]),
+                                         (time, columns["tap16p"], columns["tap16n"]),
+                                         first, TAP_HOPS, vdd / 2)
+        out[f"line_{label}_ppm"] = (period / 36 / tap_delay - 1) * 1e6
+        out[f"shaping_{label}_ppm"] = (2 * tap_delay * fc - 1) * 1e6
 
     # energy of the BPSK-low pulse over its whole PRF period
     def energy():

@@ -207,6 +207,45 @@ def ring_period(time, voltage, start, cycles=4):
     return float((rises[-1] - rises[0]) / (rises.size - 1))
 
 
+def ring_drift(time, voltage, start, cycles=4):
+    """Change of the ring period from one cycle to the next, in ppm of the mean period.
+
+    The slope of a straight line through the periods of at least cycles whole cycles after
+    start, so a ring whose bias is still settling shows a drift while a settled one reads near 0.
+    """
+    _, _, rises = _rises_after(time, voltage, start)
+    periods = np.diff(rises)
+    if periods.size < cycles:
+        raise MeasureError("%d whole cycles after %.4g s, at least %d needed"
+                           % (periods.size, start, cycles))
+    slope = np.polyfit(np.arange(periods.size), periods, 1)[0]
+    return float(slope / periods.mean() * 1e6)
+
+
+def tap_interval(first, last, start, hops, level):
+    """Mean delay per hop between two taps on the first wave after start.
+
+    first and last are each (time, p_side, n_side) of one tap. Each tap's time is the mean of
+    its two sides' first crossings of level after start, so rise and fall delays count alike.
+    """
+    if hops <= 0:
+        raise MeasureError("hops must be positive, not %g" % hops)
+    times = []
+    for time, p_side, n_side in (first, last):
+        sides = []
+        for values in (p_side, n_side):
+            found = crossings(time, values, level, "both")
+            found = found[found >= start]
+            if found.size == 0:
+                raise MeasureError("a tap never crosses %.3g V after %.4g s" % (level, start))
+            sides.append(found[0])
+        times.append(0.5 * (sides[0] + sides[1]))
+    interval = (times[1] - times[0]) / hops
+    if interval <= 0:
+        raise MeasureError("the last tap switches before the first (%.4g s per hop)" % interval)
+    return float(interval)
+
+
 def ring_startup(time, voltage, start, swing):
     """Time from start to the first cycle whose swing reaches 90% of swing.
 

@@ -225,3 +225,74 @@ def test_energy_window_longer_than_period_fails():
     current = np.full(time.size, 1e-3)
     with pytest.raises(MeasureError, match="period"):
         measure.energy_per_pulse(time, [(current, 1.8)], 0, 70e-9, (80e-9, 90e-9))
+
+
+# ------------------------------------------------------------------ ring drift and tap interval
+
+def ring_with_periods(periods, swing=1.8, step=1e-12):
+    """A ring wave whose successive periods are the ones given."""
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    time = np.arange(0.0, edges[-1], step)
+    cycle = np.searchsorted(edges, time, side="right") - 1
+    phase = (time - edges[cycle]) / np.asarray(periods)[cycle]
+    return time, 0.5 * swing * (1 + np.sin(2 * np.pi * phase))
+
+
+def test_ring_drift_of_a_ramping_ring():
+    periods = 5e-9 * (1 + 1e-3 * np.arange(8))
+    time, voltage = ring_with_periods(periods)
+    assert measure.ring_drift(time, voltage, 0.0) == pytest.approx(1e3 / 1.0035, rel=0.02)
+
+
+def test_ring_drift_sign_follows_the_ramp():
+    periods = 5e-9 * (1 - 5e-4 * np.arange(8))
+    time, voltage = ring_with_periods(periods)
+    assert measure.ring_drift(time, voltage, 0.0) == pytest.approx(-5e2 / 0.99825, rel=0.02)
+
+
+def test_ring_drift_of_a_steady_ring_is_zero():
+    time, voltage = ring_with_periods(np.full(8, 5e-9))
+    assert abs(measure.ring_drift(time, voltage, 0.0)) < 5
+
+
+def test_ring_drift_needs_cycles():
+    time, voltage = ring_with_periods(np.full(3, 5e-9))
+    with pytest.raises(measure.MeasureError, match="at least 4"):
+        measure.ring_drift(time, voltage, 0.0)
+
+
+def step_at(time, when, rising=True, swing=1.8):
+    wave = swing * (time >= when)
+    return wave if rising else swing - wave
+
+
+def test_tap_interval_known_answer():
+    time = np.arange(0, 5e-9, 1e-12)
+    # first tap: P side rises at 1.000 ns, N side falls at 1.010 ns; last tap 15 hops later
+    first = (time, step_at(time, 1.000e-9), step_at(time, 1.010e-9, False))
+    last = (time, step_at(time, 2.875e-9, False), step_at(time, 2.885e-9))
+    assert measure.tap_interval(first, last, 0.5e-9, 15, 0.9) == pytest.approx(125e-12, abs=0.1e-12)
+
+
+def test_tap_interval_skips_edges_before_start():
+    time = np.arange(0, 5e-9, 1e-12)
+    early = step_at(time, 0.2e-9) - step_at(time, 0.4e-9)
+    first = (time, early + step_at(time, 1.0e-9), early + step_at(time, 1.0e-9))
+    last = (time, step_at(time, 2.5e-9), step_at(time, 2.5e-9))
+    assert measure.tap_interval(first, last, 0.5e-9, 15, 0.9) == pytest.approx(100e-12, abs=0.1e-12)
+
+
+def test_tap_interval_refuses_swapped_taps():
+    time = np.arange(0, 5e-9, 1e-12)
+    first = (time, step_at(time, 2.5e-9), step_at(time, 2.5e-9))
+    last = (time, step_at(time, 1.0e-9), step_at(time, 1.0e-9))
+    with pytest.raises(measure.MeasureError, match="before the first"):
+        measure.tap_interval(first, last, 0.5e-9, 15, 0.9)
+
+
+def test_tap_interval_refuses_a_still_tap():
+    time = np.arange(0, 5e-9, 1e-12)
+    first = (time, step_at(time, 1.0e-9), step_at(time, 1.0e-9))
+    last = (time, np.zeros_like(time), step_at(time, 2.5e-9))
+    with pytest.raises(measure.MeasureError, match="never crosses"):
+        measure.tap_interval(first, last, 0.5e-9, 15, 0.9)
