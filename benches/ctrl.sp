@@ -19,13 +19,33 @@ rlast last_s last 1k
 
 * ------------------------------------------------------------------ device and next-stage loads
 xdut trig bpsk cal last en launch pass_d pass_dp ring_oe ring_oeb vdd 0 ctrl
-* EN into the bias switches, LAUNCH into the mux converter, selects into the pass-gate drivers
-cen en 0 10f
-claunch launch 0 8f
-cpd pass_d 0 6f
-cpdp pass_dp 0 6f
-coe ring_oe 0 20f
-coeb ring_oeb 0 20f
+
+* EN into the bias cell's switches, at the 4.05 GHz setting
+iiref vdd iref 20u
+rsref vdd iref 10meg
+xbias iref en vdd 0 vdd 0 vbp vbn vbd vdd 0 bias
+
+* LAUNCH and the selects into the mux, whose pass gates drive N0 from static branch outputs
+xmux launch pass_d pass_dp lip lin dp dn dpp dpn n0p n0n vdd 0 bpsk_mux
+rdp dp 0 10k
+rdn dn vdd 10k
+rdpp dpp 0 10k
+rdpn dpn vdd 10k
+
+* RING_OE and RING_OEB into the return stage's own enable devices, its input held still
+xr n17p n17n n0n n0p tap17p tap17n ring_oe ring_oeb vbp vbn 0 0 0 0 0 0 vdd vdd 0 stage
+rn17p n17p vdd 10k
+rn17n n17n 0 10k
+
+* estimated wire, as in the top level
+cwen en 0 5f
+cwlaunch launch 0 5f
+cwpd pass_d 0 5f
+cwpdp pass_dp 0 5f
+cwoe ring_oe 0 5f
+cwoeb ring_oeb 0 5f
+cwn0p n0p 0 5f
+cwn0n n0n 0 5f
 
 .tran 5p 85n 0 5p
 .meas tran lead trig v(trig) val={vdd/2} rise=1 targ v(launch) val={vdd/2} rise=1

@@ -291,3 +291,22 @@ Fix
    fails the bench. Scratch runs of one channel each (2026-12-21, the corner's signoff models
    and cells) then gave every figure at tt (4.05 GHz), ss_hot_low (3.45 GHz) and ff_cold_high
    (4.05 GHz). The tt figures equal those of the README's run.
+
+20. Control: return stage still driving N0 at ring exit
+=======================================================
+
+Symptom
+   With the control outputs loaded by the real return stage, mux and bias cell instead of
+   20 fF, the pass gate opened 671 ps before RING_OE fell at tt (handover_exit -671 ps against
+   at least 50 ps, `signoff sim` of the ctrl bench, 2026-12-21).
+
+Cause
+   Minimum gates drove R's enable devices (two 64 um header gates on RING_OEB, two 16 um
+   footer gates on RING_OE), so their edges took several hundred ps, while the pass gates
+   opened two gates after the flush node fell.
+
+Fix
+   RING_OEB and RING_OE get their own drivers, and the pass-gate selects stay locked until
+   RING_OE is low and RING_OEB is high. The handover at ring exit is then 413 to 1119 ps, and
+   at ring entry 115 to 251 ps, over the five corners (same bench, 2026-12-21).
+

@@ -80,12 +80,26 @@ xrm1 rc rm_b VDD VSS ctrl_inv
 xrm2 rm_b rm VDD VSS ctrl_inv
 
 * ------------------------------------------------------------------ mux select
-* Break before make: the pass gates open on rm, the return stage follows two gates later.
-xsel1 bpsk_i rm PASS_D VDD VSS ctrl_nor2
-xsel2 bpsk_b rm PASS_DP VDD VSS ctrl_nor2
+* Break before make in both directions. The pass gates close on rm and the return stage follows
+* through the enable buffers. At ring exit the pass gates stay locked until the return stage's
+* own enable nets show both its footers and its headers off, so the handover waits for their
+* slow edges on R's large devices instead of racing them.
+xfree1 rm RING_OE free VDD VSS ctrl_nor2
+xfree2 free RING_OEB lock VDD VSS ctrl_nand2
+xsel1 bpsk_i lock PASS_D VDD VSS ctrl_nor2
+xsel2 bpsk_b lock PASS_DP VDD VSS ctrl_nor2
+
+* ------------------------------------------------------------------ return stage enables
 xoe1 rm oe1 VDD VSS ctrl_inv
 xoe2 oe1 oe2 VDD VSS ctrl_inv
-xoe3 cal_i oe2 RING_OEB VDD VSS ctrl_nand2
-xoe4 RING_OEB RING_OE VDD VSS ctrl_inv
+xoe3 cal_i oe2 oe_nand VDD VSS ctrl_nand2
+xoe4 oe_nand oe_mid VDD VSS ctrl_inv
+* RING_OEB drives the two 64 um header gates of R, about 0.25 pF
+xpob RING_OEB oe_mid VDD VDD sky130_fd_pr__pfet_01v8 w=6 nf=2 l=0.15 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xnob RING_OEB oe_mid VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* RING_OE drives the two 16 um footer gates of R, about 0.07 pF, two gates after oe_mid as well
+xoe5 oe_mid oe_inv VDD VSS ctrl_inv
+xpoe RING_OE oe_inv VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnoe RING_OE oe_inv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ctrl
