@@ -12,21 +12,31 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from retap import measure  # noqa: E402
 
 # ------------------------------------------------------------------ bench timing
+# The figures come from the second window, whose burst fires on VBD held through the idle time.
 STAGE_DELAY = 123.5e-12
-LAUNCH = 1e-9
-RESET = LAUNCH + 4e-9
-STOP = 8.5e-9
-QUIET = (9.0e-9, 9.9e-9)
 PERIOD = 60e-9
+LAUNCH = PERIOD + 1e-9
+RESET = LAUNCH + 5e-9
+FIRST_EN_OFF = 1e-9 + 5e-9 + 17 * STAGE_DELAY + 0.35e-9 - 15e-12
+EN_ON = LAUNCH - 1e-9
+EN_OFF = PERIOD + FIRST_EN_OFF
+START = EN_ON - 0.5e-9
+STOP = 71.9e-9
+QUIET = (40e-9, 55e-9)
 
 COLUMNS = (["load"] + ["tap%dp" % k for k in range(1, 17)] + ["pulse%d" % j for j in range(1, 9)]
-           + ["i_vdd", "i_vdrv", "vbd", "gate4"])
+           + ["i_vdd", "i_vdrv", "vbd"] + ["gate%d" % j for j in range(1, 9)] + ["i_vbias", "en"])
 
 
-def first(times, what):
+def first(times, what, after=PERIOD):
+    times = times[times >= after]
     if times.size == 0:
-        raise measure.MeasureError("%s never crosses mid-supply" % what)
+        raise measure.MeasureError("%s never crosses mid-supply in the second window" % what)
     return times[0]
+
+
+def mean_over(time, values, start, stop):
+    return measure._integral(time, values, start, stop) / (stop - start)
 
 
 def main():
@@ -34,6 +44,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vdrv = float(os.environ["SIGNOFF_VDRV"])
     time, wave = measure.read_wrdata(folder / "pulse.txt", COLUMNS)
+    if time[-1] < STOP:
+        raise measure.MeasureError("the run stopped at %.4g s, before %.4g s" % (time[-1], STOP))
     load = wave["load"]
 
     # spectrum of the launch burst
@@ -42,9 +54,10 @@ def main():
     offset = (centre * 2 * STAGE_DELAY - 1) * 1e6
 
     # swing and cycles over both waves, so that a pulse on the reset wave counts too
+    window = time >= PERIOD
     idle = float(np.interp(LAUNCH - 0.2e-9, time, load))
-    cycles = measure.burst_cycles(time, load, idle=idle)
-    swing = load.max() - load.min()
+    cycles = measure.burst_cycles(time[window], load[window], idle=idle)
+    swing = load[window].max() - load[window].min()
 
     # tap-to-pulse delays
     # PULSEj starts when the P side of tap 2j-1 falls and ends when that of tap 2j rises.
@@ -60,12 +73,47 @@ def main():
         stops.append(fall - stop)
     skew = measure.worst_spread([starts, stops])
     width = STAGE_DELAY + np.mean(stops) - np.mean(starts)
-    gate = (first(measure.crossings(time, wave["gate4"], vdrv / 2, "fall"), "the switch gate of leg 4")
-            - first(measure.crossings(time, wave["gate4"], vdrv / 2, "rise"), "the switch gate of leg 4"))
+
+    # tap-to-switch-gate delays of the eight legs
+    # A leg's current pulse is timed by the middle of its switch gate pulse, from the middle of
+    # the tap pair that launches it. The shaper's lag on VBD moves the rising edge, and the edge
+    # spread is printed too, though RFOUT's swing also moves the first leg's edge through the
+    # switch's gate-drain charge.
+    centres = []
+    rises = []
+    vbd = wave["vbd"]
+    held = []
+    for j in range(1, 9):
+        start = first(measure.crossings(time, wave["tap%dp" % (2 * j - 1)], level, "fall"), "TAP%dP" % (2 * j - 1))
+        stop = first(measure.crossings(time, wave["tap%dp" % (2 * j)], level, "rise"), "TAP%dP" % (2 * j))
+        rise = first(measure.crossings(time, wave["gate%d" % j], vdrv / 2, "rise"), "the switch gate of leg %d" % j)
+        fall = first(measure.crossings(time, wave["gate%d" % j], vdrv / 2, "fall"), "the switch gate of leg %d" % j)
+        centres.append(0.5 * (rise + fall) - 0.5 * (start + stop))
+        rises.append(rise - start)
+        held.append(float(np.interp(rise - 20e-12, time, vbd)))
+        if j == 4:
+            gate = fall - rise
+        last_gate = fall
+    spread = max(centres) - min(centres)
+    rise_spread = max(rises) - min(rises)
+
+    # VBD held through the idle time, and its movement during the burst: at each leg's rising
+    # edge, and at its largest, which includes the kick of each leg's own pulse
+    first_tap = first(measure.crossings(time, wave["tap1p"], level, "fall"), "TAP1P")
+    during = (time >= first_tap) & (time <= last_gate + 0.1e-9)
+    vbd_move = vbd[during].max() - vbd[during].min()
+    vbd_drift = max(held) - min(held)
+    vbd_sampled = float(np.interp(FIRST_EN_OFF, time, vbd))
+    vbd_launch = mean_over(time, vbd, LAUNCH - 0.5e-9, LAUNCH)
+
+    # bias cell supply current with EN high (after the branch has settled) and with EN low
+    bias_on = mean_over(time, -wave["i_vbias"], EN_OFF - 1e-9, EN_OFF)
+    bias_off = mean_over(time, -wave["i_vbias"], *QUIET)
 
     # energy of one pulse from each supply
-    combiner = measure.energy_per_pulse(time, [(-wave["i_vdd"], vdd)], LAUNCH - 0.5e-9, STOP, QUIET, PERIOD)
-    driver = measure.energy_per_pulse(time, [(-wave["i_vdrv"], vdrv)], LAUNCH - 0.5e-9, STOP, QUIET, PERIOD)
+    combiner = measure.energy_per_pulse(time, [(-wave["i_vdd"], vdd)], START, STOP, QUIET, PERIOD)
+    driver = measure.energy_per_pulse(time, [(-wave["i_vdrv"], vdrv)], START, STOP, QUIET, PERIOD)
+    bias = measure.energy_per_pulse(time, [(-wave["i_vbias"], vdd)], START, STOP, QUIET, PERIOD)
 
     print("fc_mhz = %.3f" % (centre / 1e6))
     print("bw_mhz = %.2f" % (band / 1e6))
@@ -77,7 +125,15 @@ def main():
     print("gate_width_ps = %.2f" % (gate * 1e12))
     print("energy_combiner_pj = %.3f" % combiner)
     print("energy_driver_pj = %.3f" % driver)
-    print("vbd_mv = %.1f" % (np.mean(wave["vbd"][time <= LAUNCH]) * 1e3))
+    print("energy_bias_pj = %.3f" % bias)
+    print("bias_on_ua = %.2f" % (bias_on * 1e6))
+    print("bias_off_ua = %.2f" % (bias_off * 1e6))
+    print("vbd_sampled_mv = %.2f" % (vbd_sampled * 1e3))
+    print("vbd_mv = %.2f" % (vbd_launch * 1e3))
+    print("vbd_burst_uv = %.0f" % (vbd_move * 1e6))
+    print("vbd_drift_uv = %.0f" % (vbd_drift * 1e6))
+    print("rise_spread_ps = %.4f" % (rise_spread * 1e12))
+    print("spread_ps = %.4f" % (spread * 1e12))
 
 
 if __name__ == "__main__":

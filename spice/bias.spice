@@ -19,16 +19,17 @@ xpic1 c1b    CH1    VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15    
 * ------------------------------------------------------------------------------
 * Enable delay and phases
 * ------------------------------------------------------------------------------
-* The VBD switch closes about six nanoseconds after the driver branch starts and
-* opens before it stops, so the diode never meets the rail before it has settled.
+* The VBD switch closes about 3.5 ns after the driver branch starts, after the launch
+* burst at tt, and opens before it stops, so the diode meets the rail only once settled.
+* EN falling passes the chain within a few gate delays, so the branch stops soon after.
 xnd1  e1     EN     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=1.5        ad=0.1218 as=0.1218 pd=1.42  ps=1.42       $ long and weak, sets the delay
-xpd1  e1     EN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42  ps=1.42       $ weak, shorter delay on EN fall
-xcd1  e1     VSS    sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                                                        $ delay load
+xpd1  e1     EN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26  ps=2.26       $ fast on EN fall
+xcd1  e1     VSS    sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                                        $ delay load
 xnd2  e2     e1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42       $ minimum logic
 xpd2  e2     e1     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26  ps=2.26       $ minimum logic
 xnd3  e3     e2     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=1.5        ad=0.1218 as=0.1218 pd=1.42  ps=1.42       $ long and weak, sets the delay
-xpd3  e3     e2     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42  ps=1.42       $ weak, shorter delay on EN fall
-xcd3  e3     VSS    sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                                                        $ delay load
+xpd3  e3     e2     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26  ps=2.26       $ fast on EN fall
+xcd3  e3     VSS    sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                                        $ delay load
 xnd4  ed     e3     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42       $ minimum logic
 xpd4  ed     e3     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26  ps=2.26       $ minimum logic
 
@@ -40,18 +41,11 @@ xpsb  sb     ed     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15    
 xnsi  s      sb     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42       $ minimum logic
 xpsi  s      sb     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26  ps=2.26       $ minimum logic
 
-* nfet dummy phase, one gate later than s so that a dummy takes its charge only
-* after the switch has opened
-xnsd  sd     s      VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42       $ minimum logic
-xpsd  sd     s      VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26  ps=2.26       $ minimum logic
-
 * branch phase: EN or delayed EN
 xnba  bb     EN     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42       $ minimum logic
 xnbb  bb     ed     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42       $ minimum logic
 xpba  bx     EN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1.68  l=0.15       ad=0.4872 as=0.4872 pd=3.94  ps=3.94       $ series pair of the NOR
 xpbb  bb     ed     bx     VDD    sky130_fd_pr__pfet_01v8     w=1.68  l=0.15       ad=0.4872 as=0.4872 pd=3.94  ps=3.94       $ series pair of the NOR
-xnbi  b      bb     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42       $ minimum logic
-xpbi  b      bb     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26  ps=2.26       $ minimum logic
 
 * ------------------------------------------------------------------------------
 * Reference and range branch
@@ -125,24 +119,28 @@ xpp16 VBP    VBP    pp15   pp15   sky130_fd_pr__pfet_01v8     w=11    l=0.15    
 * ------------------------------------------------------------------------------
 * Driver bias
 * ------------------------------------------------------------------------------
-xnf   fa     IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=3.125 l=4          ad=0.9062 as=0.9062 pd=6.83  ps=6.83       $ 2.5 uA driver reference
-xpf   fa     fa     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=0.18       ad=0.1218 as=0.1218 pd=1.42  ps=1.42       $ small diode, settles fast
-xpe   da     fa     VDD    VDD    sky130_fd_pr__pfet_01v8     w=10.92 l=0.18 nf=26 ad=1.5834 as=1.7052 pd=15.08 ps=16.24      $ 26 times xpf, 65 uA
-xten  da     b      vd     VSS    sky130_fd_pr__nfet_01v8     w=1     l=0.15       ad=0.29   as=0.29   pd=2.58  ps=2.58       $ switch, small drop at 65 uA
-xtep  da     bb     vd     VDD    sky130_fd_pr__pfet_01v8     w=2     l=0.15       ad=0.58   as=0.58   pd=4.58  ps=4.58       $ switch, small drop at 65 uA
+* The pfet mirror runs at l = 0.5 in whole units of 1 um, so that it saturates with
+* 0.3 V across it at 1.62 V. The reference is 10 uA, because its gm must restore
+* the mirror gate within a few nanoseconds after the branch switch kicks it.
+xnf   fa     IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=12.5  l=4          ad=3.625  as=3.625  pd=25.58 ps=25.58      $ 50 of 100 units, 10 uA
+xpf   fa     fa     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=0.5  nf=2  ad=0.29   as=0.58   pd=2.58  ps=5.16       $ 2 units, reference diode
+xpe   da     fa     VDD    VDD    sky130_fd_pr__pfet_01v8     w=29    l=0.5  nf=29 ad=4.06   as=4.35   pd=36.12 ps=38.7       $ 29 units, 130 uA with the finger loss
+xte   da     bb     vd     VDD    sky130_fd_pr__pfet_01v8     w=16    l=0.15 nf=4  ad=2.32   as=3.48   pd=17.16 ps=25.74      $ branch switch, 20 mV at 130 uA
 
-* 65 uA in an nfet of w=0.5, l=0.15 sets each 64 um driver sink near 8 mA.
-xne   vd     vd     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=0.15       ad=0.145  as=0.145  pd=1.58  ps=1.58       $ VBD diode, 130 uA/um as the driver sink
+* Two diodes of the driver sink's density (130 uA/um at l = 0.15), each in its own
+* instance so that their mismatch averages.
+xne1  vd     vd     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=0.15       ad=0.145  as=0.145  pd=1.58  ps=1.58       $ VBD diode, 65 uA
+xne2  vd     vd     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=0.15       ad=0.145  as=0.145  pd=1.58  ps=1.58       $ VBD diode, 65 uA
 
 * ------------------------------------------------------------------------------
 * Driver rail switch
 * ------------------------------------------------------------------------------
-* A low-threshold nfet is used alone, because neither a regular nfet nor a pfet
-* conducts at the rail voltage on a 1.62 V supply. Shorted dummies on both sides,
-* driven one gate after the switch, take back most of its channel charge.
-xsd   vd     s      VBD    VSS    sky130_fd_pr__nfet_01v8_lvt w=1.26  l=0.15       ad=0.3654 as=0.3654 pd=3.1   ps=3.1        $ passes the diode to VBD
-xdd   VBD    sd     VBD    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42       $ dummy, rail side
-xed   vd     sd     vd     VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42       $ dummy, diode side
+* A transmission gate, because a lone low-threshold nfet barely conducts with its
+* gate at 1.62 V and the rail near 1.27 V. The pfet carries the high rail at the
+* slow corners and the nfet the low one at the fast corners, and their channel
+* charges partly cancel when the gate opens.
+xsn   vd     s      VBD    VSS    sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15       ad=0.29   as=0.29   pd=2.58  ps=2.58       $ passes the low rail
+xsp   vd     sb     VBD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=0.15       ad=0.29   as=0.29   pd=2.58  ps=2.58       $ passes the high rail
 
 * ------------------------------------------------------------------------------
 * Rail decoupling
