@@ -9,6 +9,7 @@
 
 * CH=1, RANGE=1, code 64
 .param half=1.6n edge=50p
+.param close={0.1n+2*half+2.9n} gap=0.2n
 
 * ------------------------------------------------------------------------------
 * Supplies and controls
@@ -34,27 +35,28 @@ vch   chx   0 {vdd}
 rcl   clx   cl 1k
 rch   chx   chi 1k
 
-* pulse mode: R off, line driven at N0 as the mux pass gates would
-vroe  roex  0 0
-vrob  robx  0 {vdd}
-rroe  roex  ring_oe 1k
-rrob  robx  ring_oeb 1k
-
-vlp   lpx   0 0
-vln   lnx   0 {vdd}
-rlp   lpx   lip 1k
-rln   lnx   lin 1k
-
 * ------------------------------------------------------------------------------
-* Line input
+* Line input and ring closure
 * ------------------------------------------------------------------------------
-* The first launch only settles the floating bottom plates of the off bits.
-vinp  inpx  0 pwl(0 0 0.1n 0 {0.1n+edge} {vdd} {0.1n+half} {vdd} {0.1n+half+edge} 0
-+                 {0.1n+2*half} 0 {0.1n+2*half+edge} {vdd})
-vinn  innx  0 pwl(0 {vdd} 0.1n {vdd} {0.1n+edge} 0 {0.1n+half} 0 {0.1n+half+edge} {vdd}
-+                 {0.1n+2*half} {vdd} {0.1n+2*half+edge} 0)
-rinp  inpx  n0p 500
-rinn  innx  n0n 500
+* LAUNCH rises, falls and rises again. The first wave only settles the floating bottom plates
+* of the off bits. Once the third wave has left the line, the pass gate from D opens and R is
+* enabled, as at ring entry, so R launches a fourth wave into N0 that makes one lap of all
+* 18 hops.
+vlaunch lnchx 0 pwl(0 0 0.1n 0 {0.1n+edge} {vdd} {0.1n+half} {vdd} {0.1n+half+edge} 0
++                   {0.1n+2*half} 0 {0.1n+2*half+edge} {vdd})
+rlaunch lnchx launch 200
+vpassd  passx 0 pwl(0 {vdd} {close} {vdd} {close+edge} 0)
+rpassd  passx pass_d 200
+vpassdp passpx 0 0
+rpassdp passpx pass_dp 200
+vroe    roex  0 pwl(0 0 {close+gap} 0 {close+gap+edge} {vdd})
+rroe    roex  ring_oe 200
+vrob    robx  0 pwl(0 {vdd} {close+gap} {vdd} {close+gap+edge} 0)
+rrob    robx  ring_oeb 200
+
+xmux launch pass_d pass_dp lip lin dp dn dpp dpn n0p n0n vdd 0 bpsk_mux
+cwlip lip 0 5f
+cwlin lin 0 5f
 
 * ------------------------------------------------------------------------------
 * Bias and array
@@ -66,57 +68,29 @@ xarray lip lin n0p n0n dp dn dpp dpn
 + t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n t16p t16n t17p t17n
 + ring_oe ring_oeb vbp vbn cl cl cl cl cl cl chi vdd 0 stage_array
 
-* tap receivers on every tap, as the combiner presents them
-.subckt receiver tap vdd vss
-xn1 mid tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp1 mid tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends receiver
-
-xr0p  t0p  vdd 0 receiver
-xr0n  t0n  vdd 0 receiver
-xr1p  t1p  vdd 0 receiver
-xr1n  t1n  vdd 0 receiver
-xr2p  t2p  vdd 0 receiver
-xr2n  t2n  vdd 0 receiver
-xr3p  t3p  vdd 0 receiver
-xr3n  t3n  vdd 0 receiver
-xr4p  t4p  vdd 0 receiver
-xr4n  t4n  vdd 0 receiver
-xr5p  t5p  vdd 0 receiver
-xr5n  t5n  vdd 0 receiver
-xr6p  t6p  vdd 0 receiver
-xr6n  t6n  vdd 0 receiver
-xr7p  t7p  vdd 0 receiver
-xr7n  t7n  vdd 0 receiver
-xr8p  t8p  vdd 0 receiver
-xr8n  t8n  vdd 0 receiver
-xr9p  t9p  vdd 0 receiver
-xr9n  t9n  vdd 0 receiver
-xr10p t10p vdd 0 receiver
-xr10n t10n vdd 0 receiver
-xr11p t11p vdd 0 receiver
-xr11n t11n vdd 0 receiver
-xr12p t12p vdd 0 receiver
-xr12n t12n vdd 0 receiver
-xr13p t13p vdd 0 receiver
-xr13n t13n vdd 0 receiver
-xr14p t14p vdd 0 receiver
-xr14n t14n vdd 0 receiver
-xr15p t15p vdd 0 receiver
-xr15n t15n vdd 0 receiver
-xr16p t16p vdd 0 receiver
-xr16n t16n vdd 0 receiver
-xr17p t17p vdd 0 receiver
-xr17n t17n vdd 0 receiver
+* every tap into the combiner, its outputs on their wire loads
+xcomb t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n
++ t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n t16p t16n t17p t17n
++ pulse1 pulse2 pulse3 pulse4 pulse5 pulse6 pulse7 pulse8 last ring vdd 0 combiner
+cwp1 pulse1 0 6f
+cwp2 pulse2 0 6f
+cwp3 pulse3 0 6f
+cwp4 pulse4 0 6f
+cwp5 pulse5 0 6f
+cwp6 pulse6 0 6f
+cwp7 pulse7 0 6f
+cwp8 pulse8 0 6f
+cwlast last 0 5f
+cwring ring 0 5f
 
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 * T8 drives N9 from N8. Its delay is taken on the reset and the second launch,
-* both sides, and the mean over T1 to T8 is printed beside it.
-.tran 1p {0.1n+2*half+1.8n} 0 5p
+* both sides, and the mean over T1 to T8 is printed beside it. The fourth wave's lap through
+* all 18 hops from R is held against its own tap interval from T1 to T16, as the ring
+* estimate of calibration against the pulse.
+.tran 1p {0.1n+2*half+6.1n} 0 5p
 
 .control
 set noaskquit
@@ -140,6 +114,24 @@ let stage_over_line = stage_delay_ps/line_mean_ps
 echo "stage_delay_ps = $&stage_delay_ps"
 echo "line_mean_ps = $&line_mean_ps"
 echo "stage_over_line = $&stage_over_line"
+
+* lap of the fourth wave at N0 against its tap interval, both sides
+meas tran lp1 when v(n0p)=$&half_vdd cross=4
+meas tran lp2 when v(n0p)=$&half_vdd cross=5
+meas tran ln1 when v(n0n)=$&half_vdd cross=4
+meas tran ln2 when v(n0n)=$&half_vdd cross=5
+meas tran c1p when v(t1p)=$&half_vdd cross=4
+meas tran c1n when v(t1n)=$&half_vdd cross=4
+meas tran c16p when v(t16p)=$&half_vdd cross=4
+meas tran c16n when v(t16n)=$&half_vdd cross=4
+let lap_hop = ((lp2-lp1)+(ln2-ln1))/2/18
+let tap_hop = ((c16p-c1p)+(c16n-c1n))/2/15
+let ring_pulse_ppm = abs(lap_hop/tap_hop-1)*1e6
+let lap_hop_ps = lap_hop*1e12
+let tap_hop_ps = tap_hop*1e12
+echo "lap_hop_ps = $&lap_hop_ps"
+echo "tap_hop_ps = $&tap_hop_ps"
+echo "ring_pulse_ppm = $&ring_pulse_ppm"
 .endc
 
 .end
