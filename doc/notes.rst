@@ -310,3 +310,58 @@ Fix
    RING_OE is low and RING_OEB is high. The handover at ring exit is then 413 to 1119 ps, and
    at ring entry 115 to 251 ps, over the five corners (same bench, 2026-12-21).
 
+21. Driver bias: no burst at ss_cold
+====================================
+
+Symptom
+   In the whole circuit at ss_cold VBD sat at 957 mV, against 1259 mV from an ideal 65 uA
+   diode in the old pulse bench, and the load never moved. The shaper's slow copy in each
+   driver leg, starved by a device on VBD, never rose, so no switch gate opened. With the bias
+   cell's own VBD in the pulse bench the load moved 0.3 uV (`signoff sim` of the pulse bench,
+   ss_cold, 2026-12-21).
+
+Cause
+   The 0.42/0.18 pfet mirror and its 2 um pfet branch switch ran out of headroom with about
+   0.36 V left at 1.62 V, and the lone low-threshold nfet rail switch barely conducted with its
+   source near 1.25 V. At tt the branch delivered about 48 uA instead of 65 uA, so the swing was
+   448 mV instead of about 600 mV.
+
+Fix
+   An l = 0.5 pfet mirror from a 10 uA reference, a wide pfet branch switch, a transmission
+   gate as the rail switch and a shorter enable delay. The pulse bench now takes VBD from the
+   bias cell over two PRF windows, and gives 8 cycles, 485 to 640 mV and 749 to 751 MHz at the
+   five corners (same bench, 2026-12-21). The bias cell then takes about 99 uA more while EN is
+   high and 8 uA more while it is low at tt.
+
+22. Pulse: first pulse of the burst late
+========================================
+
+Symptom
+   The delay from the middle of a tap pair to the middle of its leg's switch-gate pulse is the
+   same for legs 2 to 8 within 0.01 ps, but leg 1 sits 0.34 ps behind at tt and 0.40 ps at
+   ff_hot, against the pulse_vbd_spread row's 0.3 ps (pulse bench, 2026-12-21).
+
+Cause
+   Not isolated. It appears with an ideal VBD source as well (0.23 ps at tt), so it is not the
+   held rail. Leg 1 is the only one that fires into a quiet pad.
+
+Fix
+   None yet. The row is pending.
+
+23. Mismatch: ring lap 1% longer than the tap interval
+======================================================
+
+Symptom
+   In the array with the mux and combiner, one lap of all 18 hops from R is 10400 ppm longer
+   per hop than the same wave's tap interval from T1 to T16 on average, with a sample sigma of
+   3090 ppm (mismatch bench, 30 samples at tt, 2026-12-21).
+
+Cause
+   Not isolated. The lap holds three hops that the tap interval does not (L0, T1 and R), and N0
+   carries the mux pass-gate diffusion that no other hop has (review finding F7). The sample
+   spread is larger than the 0.105 times the 1.64% stage sigma that the plan gives, so the tap
+   buffers and combiner inputs add to it (finding F16).
+
+Fix
+   None yet. The row ring_pulse_samples is pending.
+
