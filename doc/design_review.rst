@@ -138,3 +138,135 @@ and cal benches on 2026-12-20.
        the reset wave and the closing of the window, and the idle current stands only for the
        rest of the 60 ns period.
      - Energy rows, and the energy tests of the measurement code.
+
+3. Review of the first circuit and of the revised plan
+======================================================
+
+The first circuit was reviewed after it landed (F1 to F16), and the revised plan was read once
+more (D1 to D5). The table below gives each finding with its severity, where it stands and the
+test or run that covers it. Figures come from the runs named in the design failure notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The line's rails move with the ring's own activity, so the ring period ramps while it is
+       measured.
+     - Breaks ring and cal rows
+     - Not fixed yet. The calibration bench prints the ring drift per period and the split of the
+       ring error into line timing and shaping.
+     - Ring drift and split figures of the cal bench; ring rows (pending).
+   * - F2
+     - The control bench drove R's enables into 20 fF, so R could still drive N0 when the pass gate
+       opened.
+     - Breaks the handover
+     - Fixed. The bench loads the control outputs with R, the mux and the bias cell. On that load
+       the exit handover was -671 ps, so RING_OE and RING_OEB got their own drivers and the pass
+       gates stay locked until both are off.
+     - handover_entry and handover_exit rows of the ctrl bench.
+   * - F3
+     - The driver reference rests on near-minimum devices.
+     - Spreads swing and pulse width
+     - Partly fixed. The mirror is now l = 0.5 pfets in whole units from a 10 uA reference and the
+       VBD diode is two devices. No mismatch run of the swing yet.
+     - Swing under mismatch (pending).
+   * - F4
+     - RFOUT can rise above VDRV through the underdamped pad fixture.
+     - Device rating
+     - Not checked yet.
+     - Project row on the largest driver drain voltage (pending).
+   * - F5
+     - Whole-circuit runs started from a shunted operating point, and off-bit plates creep.
+     - Figures depend on the fallback
+     - Partly fixed. Each run finds its own operating point by Newton from a transient-op probe's
+       nodesets and fails otherwise. The plates still have no defined DC level.
+     - Calibration bench failure path; plate DC level (pending).
+   * - F6
+     - Role names and plan citations in project files.
+     - Style
+     - Sections of the sign-off configuration are named by block.
+     - Reading.
+   * - F7
+     - N0 carries pass-gate diffusion that no tap hop has.
+     - Systematic ring offset
+     - Not fixed yet.
+     - ring_pulse_samples row of the mismatch bench (pending).
+   * - F8
+     - VBD moves during the burst and compresses it.
+     - Breaks ring and cal rows
+     - Partly fixed. The pulse bench now takes VBD from the bias cell. Legs 2 to 8 agree within 0.01
+       ps, leg 1 is 0.34 ps late at tt.
+     - pulse_vbd_spread row of the pulse bench (pending at tt and ff_hot).
+   * - F9
+     - The calibration bench passes over failed measurements and search STATUS.
+     - A check that cannot run may pass
+     - Partly fixed. A failed or transient operating point now fails the bench.
+     - Calibration bench (pending for STATUS and measurement failures).
+   * - F10
+     - Measurement tests miss cases.
+     - Slips could pass
+     - Partly fixed. The new ring drift and tap interval measurements have known-answer, sign and
+       bad-input tests.
+     - pytest.
+   * - F11
+     - The chain bench's tap loads are lighter than the combiner's.
+     - Biased model
+     - Not fixed in the stage bench. The mismatch bench loads every tap with the combiner.
+     - Model rows (pending).
+   * - F12
+     - LIP, LIN and RING_DIV have no wire load.
+     - Optimistic BPSK and prescaler edges
+     - Partly fixed. The mismatch bench loads LIP and LIN with 5 fF.
+     - BPSK and prescaler rows.
+   * - F13
+     - The model is scaled by the pulse it should predict.
+     - Calibrated rows are no evidence
+     - Not fixed yet.
+     - Cal and model rows (pending).
+   * - F14
+     - CI does not fit a smaller machine.
+     - Blocks landing
+     - Not fixed yet. The calibration bench runs its channels in turn to bound memory.
+     - Run of record in the README.
+   * - F15
+     - The line bias is never gated.
+     - Energy and architecture
+     - Not fixed yet.
+     - Energy rows, first-pulse run (pending).
+   * - F16
+     - Tap-path and bank mismatch are not modelled.
+     - Ring-against-pulse tail
+     - Partly fixed. The mismatch bench holds the array with its tap buffers and the combiner
+       inputs. Bank bits 4 to 6 are still m copies.
+     - ring_pulse_samples row (pending).
+   * - D1
+     - The CPU table could not close.
+     - Blocks landing
+     - Not fixed yet.
+     - Run of record in the README.
+   * - D2
+     - A one-code loading fit fails on the extracted array.
+     - Breaks model rows
+     - Not fixed yet.
+     - Model rows (pending).
+   * - D3
+     - The ring rows never saw pulse-mode rails.
+     - Breaks ring rows on silicon
+     - Not fixed yet.
+     - Bias rows at the tightened budget (pending).
+   * - D4
+     - Sources stand in for the logic in the whole-circuit run.
+     - Breaks the function rows' conditions
+     - Not fixed yet.
+     - Function rows on a co-simulated run (pending).
+   * - D5
+     - Magic's time on the drawn array is not known.
+     - Degrades the CI aim
+     - Waits for the drawn array.
+     - Run of record (pending).
