@@ -1,6 +1,6 @@
-=====================================
+=======================================
 retap design review: findings and cover
-=====================================
+=======================================
 
 1. First review of the plan
 ===========================

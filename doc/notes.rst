@@ -1,6 +1,6 @@
-=========================
+==========================
 retap design failure notes
-=========================
+==========================
 
 Each note gives the symptom, the cause and the fix of a design failure met while building retap.
 
@@ -69,7 +69,7 @@ Fix
    tap only after that.
 
 5. Calibration: the model missed the line by 4.4%
-==================================================
+=================================================
 
 Symptom
    At tt the pulse at the chosen 4.05 GHz code was centred at 3.886 GHz, 4.4% below the
