@@ -2,7 +2,7 @@
 * retap.spice  top level of the retap impulse generator
 * ==============================================================================
 * Estimated wire loads: 2 fF for about 10 um of tap wire to the combiner, 6 fF for about
-* 30 um from the combiner to the pad driver, 5 fF on the long control nets.
+* 30 um from the combiner to the pad driver, 5 fF on the long control nets and on RING_DIV.
 
 .subckt retap VDD VSS VDRV IREF TRIG BPSK CH0 CH1 CAL RANGE0 RANGE1 C0 C1 C2 C3 C4 C5 C6 RFOUT RING_DIV
 
@@ -75,5 +75,6 @@ cwp8 PULSE8 VSS 6f
 * ------------------------------------------------------------------ prescaler
 xpre RING RING_DIV VDD VSS prescaler
 cwring RING VSS 5f
+cwdiv RING_DIV VSS 5f
 
 .ends retap
