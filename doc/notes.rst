@@ -142,20 +142,31 @@ Fix
    The model caches the period and uses absolute-time delays, and reads its parameters into a
    fixed array with if and else.
 
-10. BPSK block bench: inserted delay 6% short
-=============================================
+10. BPSK block bench: inserted delay off with the corner
+========================================================
 
 Symptom
    At tt the BPSK-high path was 124.4 ps longer than the BPSK-low path, against a mean tap
    interval of 132.4 ps, 6.1% short of the 5% row. The whole-circuit figure against half an RF
-   cycle at the same corner met its row (0.8% at 4.05 GHz).
+   cycle at the same corner met its row (0.8% at 4.05 GHz). A block bench of control, mux,
+   array and combiner, timed at taps 1 and 16, read -8.5% at ss_cold, -6.0% at ss_hot_low,
+   -1.5% at tt and +4.4 to +4.9% at ff_hot (ngspice runs with the kit's corner models,
+   2026-12-21). Timed at N0P alone the same runs read -17% at ss_cold, because N0P and N0N cross
+   up to 140 ps apart and the two branches reach them in opposite order.
 
 Cause
-   Not yet isolated. B is driven by the converter's sharp edges while the line stages are
-   driven by stage edges, which is suspected to shorten B's delay.
+   D and B are driven straight from the converter, whose edges are slow and skewed: at ss_cold
+   LIP rose in 283 ps (20 to 80%) and LIN fell in 153 ps against about 173 and 91 ps on line
+   nodes, and LIN crossed 112 ps before LIP. D, which also drives N0 through its pass gate,
+   lost more to that than B did (225 ps for D against 207 ps for B and a 150 ps line stage at
+   ss_cold). The pass gates on N0 are common to both paths and are not the cause.
 
 Fix
-   None yet. The row is pending.
+   Not in the product yet. An entry stage of the stage cell ahead of each of D and B, with
+   crossed outputs so that the launch still pulls N0P low, put the error at 2.2 to 4.1% at all
+   five corners in that block bench (`signoff sim` of the bpsk bench on a copy, 2026-12-21).
+   It adds two stages to the array, so it waits for a review of the changed array and a
+   whole-circuit run at every corner; the row stays pending.
 
 11. Stage: the chain did not switch
 ===================================
@@ -364,4 +375,19 @@ Cause
 
 Fix
    None yet. The row ring_pulse_samples is pending.
+
+24. Array: N0 kicked by the disabled return stage
+=================================================
+
+Symptom
+   In pulse mode N0P dipped by about 200 mV at ss_cold and about 540 mV at ss_hot_low when the
+   reset wave reached N17, and was still about 60 mV low 7 ns later (the block-bench runs of
+   note 10).
+
+Cause
+   R's internal nodes float while R is disabled and share charge with N0 through its switch
+   devices when N17 moves.
+
+Fix
+   None yet. It bears on ring entry and on the first wave of each pulse, and is listed.
 

@@ -93,4 +93,4 @@ so CI (`.ci/run`) takes about an hour there. That is over the plan's 30 minutes 
 | rtl/, model/ | Calibration logic and the real-number line model |
 | tests/ | pytest tests, logic benches, test cases, planted faults |
 | signoff/ | Sign-off configuration, locked limits and the pending list |
-| doc/ | Design review, design failure notes |
+| doc/ | Design review, design failure notes, results table script |
