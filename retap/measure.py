@@ -226,20 +226,24 @@ def tap_interval(first, last, start, hops, level):
     """Mean delay per hop between two taps on the first wave after start.
 
     first and last are each (time, p_side, n_side) of one tap. Each tap's time is the mean of
-    its two sides' first crossings of level after start, so rise and fall delays count alike.
+    its two sides' first crossings of level, so rise and fall delays count alike. The first tap
+    is taken after start and the last tap after the first tap's earlier side, so that an edge
+    still leaving the end of the line at start is not taken for the wave.
     """
     if hops <= 0:
         raise MeasureError("hops must be positive, not %g" % hops)
     times = []
+    after = start
     for time, p_side, n_side in (first, last):
         sides = []
         for values in (p_side, n_side):
             found = crossings(time, values, level, "both")
-            found = found[found >= start]
+            found = found[found >= after]
             if found.size == 0:
-                raise MeasureError("a tap never crosses %.3g V after %.4g s" % (level, start))
+                raise MeasureError("a tap never crosses %.3g V after %.4g s" % (level, after))
             sides.append(found[0])
         times.append(0.5 * (sides[0] + sides[1]))
+        after = min(sides)
     interval = (times[1] - times[0]) / hops
     if interval <= 0:
         raise MeasureError("the last tap switches before the first (%.4g s per hop)" % interval)

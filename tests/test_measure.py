@@ -286,8 +286,17 @@ def test_tap_interval_refuses_swapped_taps():
     time = np.arange(0, 5e-9, 1e-12)
     first = (time, step_at(time, 2.5e-9), step_at(time, 2.5e-9))
     last = (time, step_at(time, 1.0e-9), step_at(time, 1.0e-9))
-    with pytest.raises(measure.MeasureError, match="before the first"):
+    with pytest.raises(measure.MeasureError, match="never crosses"):
         measure.tap_interval(first, last, 0.5e-9, 15, 0.9)
+
+
+def test_tap_interval_skips_a_late_edge_at_the_last_tap():
+    time = np.arange(0, 5e-9, 1e-12)
+    # the last tap still moves at 0.6 ns from the wave before, then the measured wave
+    late = step_at(time, 0.6e-9, False)
+    first = (time, step_at(time, 1.0e-9), step_at(time, 1.0e-9))
+    last = (time, late + step_at(time, 2.5e-9), late + step_at(time, 2.5e-9))
+    assert measure.tap_interval(first, last, 0.5e-9, 15, 0.9) == pytest.approx(100e-12, abs=0.1e-12)
 
 
 def test_tap_interval_refuses_a_still_tap():
