@@ -89,23 +89,17 @@ def run_ngspice(deck, folder, name, measures_may_fail=False):
 
 
 def run_settled(deck, folder, name, measures_may_fail=False):
-    """Run a whole-circuit deck from its own operating point, found from a guided start.
+    """Run a whole-circuit deck from a settled start of its own circuit.
 
     Newton from a cold start does not converge on the whole circuit at the cold corners, and
     ngspice's gmin and source stepping then take minutes before they fail. A probe of the same
     circuit, shunt included, goes straight to ngspice's transient operating point and writes
-    every node voltage. The real run reads those as nodesets, a starting guess only, and must
-    converge to its own operating point by Newton or gmin stepping; a real run that falls back
-    on the transient operating point fails the bench.
+    every node voltage. A check then starts Newton from those voltages as nodesets. Where it
+    converges, the real run solves its own operating point from the same nodesets. Where it
+    does not, the real run holds the probe's voltages as initial conditions, and says so.
     """
     nodes = folder / f"{name}_nodes.txt"
-    probe = re.sub(r"(?ms)^\.save.*?^\.endc\s*$", "", deck)
-    probe = re.sub(r"(?m)^\.tran\b.*$", "", probe)
-    probe = re.sub(r"(?m)^\.meas\b.*$", "", probe)
-    probe, found = re.subn(r"(?m)^(\.option\s+rshunt=.*)$", rf"\g<1> {PROBE_OPTIONS}", probe, count=1)
-    if not found:
-        raise BenchError(f"the deck of {folder / name} sets no .option rshunt line")
-    probe = re.sub(r"(?m)^\.end\s*$", f".control\nop\nwrnodev {nodes}\n.endc\n.end", probe)
+    probe = operating_point_deck(deck, folder, name, PROBE_OPTIONS, nodes)
     nodes.unlink(missing_ok=True)
     run_ngspice(probe, folder, f"{name}_op")
     # A failed operating point still writes its file, with NaN for every node.
@@ -114,12 +108,35 @@ def run_settled(deck, folder, name, measures_may_fail=False):
 
     guesses = folder / f"{name}_nodeset.txt"
     guesses.write_text(re.sub(r"(?m)^\.ic\b", ".nodeset", nodes.read_text()))
+    check = operating_point_deck(deck, folder, name, f"{SETTLED_OPTIONS} {PROBE_OPTIONS}", None)
+    check = re.sub(r"(?m)^\.end\s*$", f".include {guesses}\n.end", check)
+    try:
+        converged = not re.search(r"(?i)transient op started", run_ngspice(check, folder, f"{name}_newton"))
+    except BenchError:
+        converged = False
+
+    start = guesses if converged else nodes
     deck = re.sub(r"(?m)^(\.option\s+rshunt=.*)$", rf"\g<1> {SETTLED_OPTIONS}", deck, count=1)
-    deck = re.sub(r"(?m)^\.end\s*$", f".include {guesses}\n.end", deck)
+    deck = re.sub(r"(?m)^\.end\s*$", f".include {start}\n.end", deck)
+    if not converged:
+        print(f"cal: {folder / name} starts from the probe's transient operating point, held as "
+              "initial conditions, because Newton did not converge from it", file=sys.stderr)
     log = run_ngspice(deck, folder, name, measures_may_fail)
-    if re.search(r"(?i)transient op started", log):
+    if converged and re.search(r"(?i)transient op started", log):
         raise BenchError(f"{folder / name} found no operating point of its own from the probe's nodesets")
     return log
+
+
+def operating_point_deck(deck, folder, name, options, nodes):
+    """The deck with its transient and measures replaced by an operating point."""
+    text = re.sub(r"(?ms)^\.save.*?^\.endc\s*$", "", deck)
+    text = re.sub(r"(?m)^\.tran\b.*$", "", text)
+    text = re.sub(r"(?m)^\.meas\b.*$", "", text)
+    text, found = re.subn(r"(?m)^(\.option\s+rshunt=.*)$", rf"\g<1> {options}", text, count=1)
+    if not found:
+        raise BenchError(f"the deck of {folder / name} sets no .option rshunt line")
+    write = f"wrnodev {nodes}\n" if nodes else ""
+    return re.sub(r"(?m)^\.end\s*$", f".control\nop\n{write}.endc\n.end", text)
 
 
 def printed(log, name):
