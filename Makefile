@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test pytest signoff demo clean
+.PHONY: all setup test pytest signoff demo stretch clean
 
 all: test
 
@@ -37,6 +37,14 @@ signoff:
 # Calibrates on the model and fires the two pulses on transistors at the typical corner.
 demo:
 	$(SIGNOFF) sim signoff/retap.toml cal --corner tt
+
+# ------------------------------------------------------------------ longer sweeps
+# The calibration bench with the 4.65 GHz stretch channel at every corner, outside CI.
+CORNERS := tt ss_cold ff_hot ss_hot_low ff_cold_high
+stretch:
+	@for corner in $(CORNERS); do \
+	    RETAP_ALL_CHANNELS=1 $(SIGNOFF) sim signoff/retap.toml cal --corner $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

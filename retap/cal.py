@@ -16,6 +16,7 @@ CHANNELS = (
     ("4p05", 4.05e9, 1),
     ("4p65", 4.65e9, 2),
 )
+STRETCH = "4p65"
 
 # The probe skips gmin and source stepping, which fail slowly at the cold corners, and goes
 # straight to the transient operating point. The real run starts Newton from the probe's node
@@ -403,7 +404,10 @@ def main():
 
     # Channels run one after the other. signoff runs the five corners side by side, and a
     # whole-circuit ngspice run holds about 1.5 GB, so three at a corner filled the machine.
-    results = [channel(env, *entry) for entry in CHANNELS]
+    # The 4.65 GHz stretch channel gates nothing, so CI runs it at tt alone; `make stretch`
+    # sets RETAP_ALL_CHANNELS=1 to run it at every corner.
+    every = env["name"] == "tt" or os.environ.get("RETAP_ALL_CHANNELS") == "1"
+    results = [channel(env, *entry) for entry in CHANNELS if every or entry[0] != STRETCH]
 
     # A figure that could not be measured is left out, so its row fails as not measured; a
     # simulation that failed fails the bench.
