@@ -184,9 +184,11 @@ test or run that covers it. Figures come from the runs named in the design failu
    * - F5
      - Whole-circuit runs started from a shunted operating point, and off-bit plates creep.
      - Figures depend on the fallback
-     - Partly fixed. Each run finds its own operating point by Newton from a transient-op probe's
-       nodesets and fails otherwise. The plates still have no defined DC level.
-     - Calibration bench failure path; plate DC level (pending).
+     - Partly fixed. Each run starts Newton from the node voltages of a transient-op probe of
+       the same circuit and shunt. Where Newton does not converge, the run holds the probe's
+       state as initial conditions and the bench says so. The plates still have no defined DC
+       level.
+     - Calibration bench; plate DC level and the settled-start refusal (pending).
    * - F6
      - Role names and plan citations in project files.
      - Style

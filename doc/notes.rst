@@ -296,12 +296,14 @@ Cause
 
 Fix
    A probe of the same circuit, with the project's 10 Gohm shunt, skips gmin and source stepping
-   and takes ngspice's transient operating point (14 to 21 s a run). The real run reads its node
-   voltages as nodesets, a starting guess only, and converges to its own operating point by
-   Newton with up to 500 iterations. A real run that falls back on a transient operating point
-   fails the bench. Scratch runs of one channel each (2026-12-21, the corner's signoff models
-   and cells) then gave every figure at tt (4.05 GHz), ss_hot_low (3.45 GHz) and ff_cold_high
-   (4.05 GHz). The tt figures equal those of the README's run.
+   and takes ngspice's transient operating point (14 to 34 s a run). A check then starts Newton
+   from the probe's node voltages as nodesets, with up to 500 iterations, and where it
+   converges the real run solves its own operating point from the same nodesets. At
+   ff_cold_high on the 4.65 GHz setting Newton did not converge, so where the check fails the
+   real run holds the probe's state as initial conditions, and the bench says so on its error
+   output. Scratch runs of one channel each (2026-12-21, the corner's signoff models and
+   cells) then gave every figure at tt (4.05 GHz), ss_hot_low (3.45 GHz) and ff_cold_high
+   (4.05 GHz), and the tt figures equalled those of the first circuit's README run.
 
 20. Control: return stage still driving N0 at ring exit
 =======================================================

@@ -35,33 +35,21 @@ ring through one return stage and counting the ring through a TSPC divide-by-32 
 
 ## 2. Results
 
-The table below gives the figures of the specification rows at the typical corner, from the run
-named in the last column. Schematic means transistors with junction areas and estimated wire
-loads; the array is not drawn yet, so no figure comes from an extracted layout.
+The table below gives the worst figure of each row at each corner in the run of record, `.ci/run`
+on a clean clone (@RUN@). It is made by doc/results.py from that run's spec/values.csv. Every
+figure comes from the schematic: transistors with junction areas and estimated wire loads. The
+array is not drawn yet, so no figure comes from an extracted layout, and the calibrated rows use
+the code that the search chose on the real-number line model. A dash marks a corner where the
+row does not run: energy is held at tt alone, and CI runs the 4.65 GHz stretch channel at tt
+alone (`make stretch` runs it at every corner).
 
-| Row | Limit | Figure at tt | Source | Run |
-|---|---|---|---|---|
-| RF cycles in the 4.05 GHz burst | exactly 8 | 8 | schematic | `make demo` (signoff sim, cal bench, tt), 2026-12-20 |
-| Calibrated centre frequency, 3.45 GHz | within 6000 ppm | 3046 ppm | schematic, code from the model | same |
-| Calibrated centre frequency, 4.05 GHz | within 6000 ppm | 2737 ppm | schematic, code from the model | same |
-| Ring estimate against pulse, 3.45 GHz | within 2000 ppm | 15030 ppm | schematic | same |
-| Ring estimate against pulse, 4.05 GHz | within 2000 ppm | 15349 ppm | schematic | same |
-| DB-BPSK delay error, 3.45 GHz | within 5% | 4.41 % | schematic | same |
-| DB-BPSK delay error, 4.05 GHz | within 5% | 0.79 % | schematic | same |
-| -10 dB bandwidth, 3.45 GHz | at least 500 MHz | 642 MHz | schematic | same |
-| -10 dB bandwidth, 4.05 GHz | at least 500 MHz | 753 MHz | schematic | same |
-| Output peak-to-peak, 3.45 GHz | at least 300 mV | 463 mV | schematic | same |
-| Output peak-to-peak, 4.05 GHz | at least 300 mV | 465 mV | schematic | same |
-| Energy per pulse, 3.45 GHz | at most 100 pJ | 63.7 pJ | schematic | same |
-| Energy per pulse, 4.05 GHz | at most 100 pJ | 60.1 pJ | schematic | same |
-| Ring start-up, 3.45 GHz code | at most 10 ns | 0.48 ns | schematic | same |
-| Model against transistors, 3.45 GHz | within 2000 ppm | 1114 ppm | model and schematic | same |
-| Model against transistors, 4.05 GHz | within 2000 ppm | 2718 ppm | model and schematic | same |
+@TABLE@
 
-The whole circuit runs at tt, ss_cold and ff_hot. At ss_hot_low and ff_cold_high it does not
-start yet, so every calibration row is pending. The other corners, the mismatch run (stage delay
-sigma 1.87% of the mean over 30 samples in the signoff run of 2026-12-20, limit 2%) and the rows still unmet are printed by
-`signoff run` and listed in signoff/pending with their reasons.
+The rows that are still unmet, and every part not built yet, are listed with their reasons in
+signoff/pending, which CI prints. The largest open item is the ring estimate: the ring's stage
+delay is about 2% longer than the launch wave's mean tap interval, and the burst centroid sits
+0.5 to 1.1% below that interval. The calibration bench prints both parts (the line and shaping
+figures), and doc/notes.rst keeps the design failures met so far.
 
 ## 3. Use
 
@@ -79,9 +67,7 @@ make setup test
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 pending list, signoff/pending, which CI prints.
 
-`signoff run` took 58 minutes of wall time on 8 cores in the run of 2026-12-20 (355 CPU minutes),
-so CI (`.ci/run`) takes about an hour there. That is over the plan's 30 minutes and would pass
-120 minutes on 2 cores, so it stands in the pending list.
+@CITIME@
 
 ## 4. Layout of the repository
 
