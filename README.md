@@ -35,15 +35,56 @@ ring through one return stage and counting the ring through a TSPC divide-by-32 
 
 ## 2. Results
 
-The table below gives the worst figure of each row at each corner in the run of record, `.ci/run`
-on a clean clone (@RUN@). It is made by doc/results.py from that run's spec/values.csv. Every
-figure comes from the schematic: transistors with junction areas and estimated wire loads. The
-array is not drawn yet, so no figure comes from an extracted layout, and the calibrated rows use
-the code that the search chose on the real-number line model. A dash marks a corner where the
-row does not run: energy is held at tt alone, and CI runs the 4.65 GHz stretch channel at tt
-alone (`make stretch` runs it at every corner).
+The table below gives the worst figure of each row at each corner in the run of record,
+`.ci/run` on a clean clone (commit aebbb8e, 2026-12-21). doc/results.py made it from that run's
+spec/values.csv. Every figure comes from the schematic: transistors with junction areas and
+estimated wire loads. The array is not drawn yet, so no figure comes from an extracted layout,
+and the calibrated rows use the code that the search chose on the real-number line model. A
+dash marks a corner where the row is not held: the mismatch rows, energy, the typical function
+row and the logic rows are held at tt alone. The 4.65 GHz stretch row gates nothing and is left
+out. CI runs that channel at tt alone, and `make stretch` runs it at every corner.
 
-@TABLE@
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | ff_cold_high |
+|---|---|---|---|---|---|---|
+| One lap of all 18 hops against the same wave's tap interval T1 to T16, every sample (R4) | at most 2000 ppm | 2.418e+04 | - | - | - | - |
+| Bank span f(code 0)/f(code 127) at CH=1, RANGE=1 | at least 1.25 | 1.403 | 1.555 | 1.271 | 1.272 | 1.587 |
+| Least bank step, bit 0 alone, in percent of f at code 0 | at most 0.3 % | 0.1155 | 0.1746 | 0.06959 | 0.06337 | 0.2066 |
+| Smallest carry step of f(code) at 7-8, 15-16, 31-32 and 63-64 | at least 0.2 LSB | 4.845 | 3.764 | 5.945 | 7.752 | 3.264 |
+| VBN at the last pulse launch against its ring-mode value | at most 50 uV | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| VBP at the last pulse launch against its ring-mode value | at most 50 uV | 0 | 0 | 0 | 0 | 1 |
+| Prescaler output period over input period, ring at 150 and 300 MHz | at least 31.97 at most 32.03 | 32 | 32 | 32 | 32 | 32 |
+| Burst -10 dB bandwidth at the load, combiner and driver on 4.05 GHz tap edges | at least 500 MHz | 749.9 | 750.1 | 750.8 | 749.3 | 750.5 |
+| Burst peak-to-peak at the load through the pad fixture, 4.05 GHz tap edges | at least 300 mV | 604.2 | 513.7 | 599.2 | 485 | 639.6 |
+| Current pulses at the load over the launch and reset waves | exactly 8 | 8 | 8 | 8 | 8 | 8 |
+| Largest difference of tap-to-PULSEj delays, rising and falling edges apart | at most 0.3 ps | 0.0112 | 0.0006 | 0.0113 | 0.0006 | 0.0081 |
+| Spread of tap-pair-to-switch-gate delays (pulse middles) over the eight legs on the held VBD, 300 ppm of f_c at 4.05 GHz | at most 0.3 ps | 0.3375 | 0.061 | 0.3952 | 0.0664 | 0.293 |
+| Ring entry: line flushed through the mux before the return stage takes over | at least 10 ns | 13 | 17.5 | 10.16 | 11.58 | 15.18 |
+| Ring entry: pass gate off before the return stage drives N0 | at least 50 ps | 151.5 | 251.3 | 114.7 | 205.6 | 120.4 |
+| Ring exit: return stage off before the pass gate drives N0 | at least 50 ps | 654.5 | 1119 | 515.6 | 1014 | 412.7 |
+| Bias window held through a 30 ns TRIG until the reset wave has left the line | at least 90 % | 98.44 | 98.58 | 98.49 | 98.74 | 98.17 |
+| Inserted BPSK delay against the mean tap interval, one pulse each way | at most 5 % | 6.061 | 15.88 | 0.7937 | 13.86 | 4.415 |
+| N0 swing while BPSK toggles with TRIG low (R10) | at most 100 mV | 19.94 | 41.7 | 19.97 | 29.71 | 22.57 |
+| Last tap swing while BPSK toggles with TRIG low (R10) | at most 100 mV | 0.0002375 | 0.0001292 | 0.0003601 | 0.000197 | 0.0003698 |
+| Calibrated centre frequency error, 3.45 GHz (extracted array, code from the model) | at most 6000 ppm | 630.1 | 6140 | 527 | 1001 | 7202 |
+| Calibrated centre frequency error, 4.05 GHz (extracted array, code from the model) | at most 6000 ppm | 3401 | 1775 | 281.7 | 2739 | 6218 |
+| Ring-mode estimate against pulse centre frequency, 3.45 GHz (extracted array) | at most 2000 ppm | 1.274e+04 | 8330 | 1.763e+04 | 8353 | 1.923e+04 |
+| Ring-mode estimate against pulse centre frequency, 4.05 GHz (extracted array) | at most 2000 ppm | 1.293e+04 | 8029 | 1.846e+04 | 8121 | 1.986e+04 |
+| Stage-delay mismatch sigma over nominal at 4.05 GHz, before trim (extracted array) | at most 0.02 | 0.01856 | - | - | - | - |
+| DB-BPSK delay error against half an RF cycle, 3.45 GHz | at most 5 % | 2.175 | 4.471 | 10.85 | 13 | 3.465 |
+| DB-BPSK delay error against half an RF cycle, 4.05 GHz | at most 5 % | 2.635 | 5.306 | 5.864 | 5.217 | 2.089 |
+| Pulse -10 dB bandwidth, 3.45 GHz | at least 500 MHz | 638.8 | 640 | 640 | 637.8 | 635.9 |
+| Pulse -10 dB bandwidth, 4.05 GHz | at least 500 MHz | 752.8 | 747.1 | 751 | 752.3 | 747.2 |
+| Output peak-to-peak into 50 ohm, 3.45 GHz | at least 300 mV | 592 | 544.6 | 584.8 | 478.9 | 626.8 |
+| Output peak-to-peak into 50 ohm, 4.05 GHz | at least 300 mV | 595.2 | 540 | 587.3 | 475.5 | 630.1 |
+| Energy per pulse at 16.7 MHz PRF, all blocks, 3.45 GHz | at most 100 pJ | 67.41 | - | - | - | - |
+| Energy per pulse at 16.7 MHz PRF, all blocks, 4.05 GHz | at most 100 pJ | 62.56 | - | - | - | - |
+| Whole circuit on transistors at typical: RF cycles in the 4.05 GHz burst | exactly 8 | 8 | - | - | - | - |
+| Whole circuit on transistors: RF cycles in the 4.05 GHz burst | exactly 8 | 8 | 8 | 8 | 8 | 8 |
+| Ring start-up from the rest state to full-swing oscillation, 3.45 GHz code | at most 10 ns | 0.5788 | 0.6441 | 0.5319 | 0.6471 | 0.5299 |
+| Model centre frequency against transistors at the 3.45 GHz calibration code | at most 2000 ppm | 991 | 1529 | 285.6 | 1704 | 7879 |
+| Model centre frequency against transistors at the 4.05 GHz calibration code | at most 2000 ppm | 2627 | 1874 | 983.8 | 2951 | 6411 |
+| Self-checking calibration bench around the model: failed checks | at most 0 | 0 | - | - | - | - |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | - | - | - | - |
 
 The rows that are still unmet, and every part not built yet, are listed with their reasons in
 signoff/pending, which CI prints. The largest open item is the ring estimate: the ring's stage
@@ -55,7 +96,8 @@ figures), and doc/notes.rst keeps the design failures met so far.
 
 Two commands do all the set-up on a fresh machine with the EDA tools of the image (ngspice,
 Icarus Verilog, Yosys and signoff) and run the work. The first calibrates on the model and fires
-the two pulses on transistors at the typical corner, printing every figure. The second passes the
+the two pulses on transistors at the typical corner, printing every figure (about 45 minutes on
+one core). The second passes the
 tests, which run pytest and `signoff run` whole on each configuration in signoff/.
 
 ```
@@ -67,7 +109,12 @@ make setup test
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 pending list, signoff/pending, which CI prints.
 
-@CITIME@
+The run of record, `.ci/run` on a clean clone of commit aebbb8e on 8 cores with an empty HOME
+(2026-12-21), ended SIGNOFF OPEN. It took 48 minutes of wall time and 350 CPU minutes, and the
+machine held at most 10.9 GB in use, sampled every 10 s. That is over the 30-minute aim and the
+180 CPU-minute budget, and on 2 cores it would pass 120 minutes, so it stands in the pending
+list (ci_time). The calibration bench dominates: it runs its channels in turn to bound memory,
+and each whole-circuit run of about 70 ns costs about 10 CPU minutes.
 
 ## 4. Layout of the repository
 
