@@ -95,11 +95,11 @@ xoe2 oe1 oe2 VDD VSS ctrl_inv
 xoe3 cal_i oe2 oe_nand VDD VSS ctrl_nand2
 xoe4 oe_nand oe_mid VDD VSS ctrl_inv
 * RING_OEB drives the two 64 um header gates of R, about 0.25 pF
-xpob RING_OEB oe_mid VDD VDD sky130_fd_pr__pfet_01v8 w=6 nf=2 l=0.15 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xnob RING_OEB oe_mid VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpob RING_OEB oe_mid VDD VDD sky130_fd_pr__pfet_01v8 w=6 nf=2 l=0.15 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ about 0.1 ns edge into 0.25 pF
+xnob RING_OEB oe_mid VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the pull-up, as the gates above
 * RING_OE drives the two 16 um footer gates of R, about 0.07 pF, two gates after oe_mid as well
 xoe5 oe_mid oe_inv VDD VSS ctrl_inv
-xpoe RING_OE oe_inv VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnoe RING_OE oe_inv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpoe RING_OE oe_inv VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.1 ns edge into 0.07 pF
+xnoe RING_OE oe_inv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pull-up
 
 .ends ctrl
