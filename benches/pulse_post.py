@@ -17,7 +17,10 @@ STAGE_DELAY = 123.5e-12
 PERIOD = 60e-9
 LAUNCH = PERIOD + 1e-9
 RESET = LAUNCH + 5e-9
-FIRST_EN_OFF = 1e-9 + 5e-9 + 17 * STAGE_DELAY + 0.35e-9 - 15e-12
+# launch, hold and the EN fall as benches/pulse.sp sets them
+BENCH_LAUNCH = 1e-9 - 15e-12
+BENCH_HOLD = 5e-9
+FIRST_EN_OFF = BENCH_LAUNCH + BENCH_HOLD + 17 * STAGE_DELAY + 0.35e-9
 EN_ON = LAUNCH - 1e-9
 EN_OFF = PERIOD + FIRST_EN_OFF
 START = EN_ON - 0.5e-9
@@ -33,10 +36,6 @@ def first(times, what, after=PERIOD):
     if times.size == 0:
         raise measure.MeasureError("%s never crosses mid-supply in the second window" % what)
     return times[0]
-
-
-def mean_over(time, values, start, stop):
-    return measure._integral(time, values, start, stop) / (stop - start)
 
 
 def main():
@@ -104,11 +103,11 @@ def main():
     vbd_move = vbd[during].max() - vbd[during].min()
     vbd_drift = max(held) - min(held)
     vbd_sampled = float(np.interp(FIRST_EN_OFF, time, vbd))
-    vbd_launch = mean_over(time, vbd, LAUNCH - 0.5e-9, LAUNCH)
+    vbd_launch = measure.mean_level(time, vbd, LAUNCH - 0.5e-9, LAUNCH)
 
     # bias cell supply current with EN high (after the branch has settled) and with EN low
-    bias_on = mean_over(time, -wave["i_vbias"], EN_OFF - 1e-9, EN_OFF)
-    bias_off = mean_over(time, -wave["i_vbias"], *QUIET)
+    bias_on = measure.mean_level(time, -wave["i_vbias"], EN_OFF - 1e-9, EN_OFF)
+    bias_off = measure.mean_level(time, -wave["i_vbias"], *QUIET)
 
     # energy of one pulse from each supply
     combiner = measure.energy_per_pulse(time, [(-wave["i_vdd"], vdd)], START, STOP, QUIET, PERIOD)

@@ -106,6 +106,13 @@ def _integral(time, values, start, stop):
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)))
 
 
+def mean_level(time, values, start, stop):
+    """Mean of values over the window from start to stop."""
+    if stop <= start:
+        raise MeasureError("the window from %.4g to %.4g s is empty" % (start, stop))
+    return _integral(time, values, start, stop) / (stop - start)
+
+
 def crossings(time, values, level, edge="rise"):
     """Times where values cross level, linearly interpolated; edge is rise, fall or both."""
     time, values = _check_waveform(time, values)

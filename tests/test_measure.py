@@ -305,3 +305,16 @@ def test_tap_interval_refuses_a_still_tap():
     last = (time, np.zeros_like(time), step_at(time, 2.5e-9))
     with pytest.raises(measure.MeasureError, match="never crosses"):
         measure.tap_interval(first, last, 0.5e-9, 15, 0.9)
+
+
+# ------------------------------------------------------------------ mean level
+
+def test_mean_level_of_a_ramp():
+    time = np.linspace(0, 10e-9, 1001)
+    assert measure.mean_level(time, time * 1e8, 2e-9, 6e-9) == pytest.approx(0.4, rel=1e-9)
+
+
+def test_mean_level_refuses_an_empty_window():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(measure.MeasureError, match="empty"):
+        measure.mean_level(time, time, 6e-9, 6e-9)
