@@ -39,12 +39,17 @@ demo:
 	$(SIGNOFF) sim signoff/retap.toml cal --corner tt
 
 # ------------------------------------------------------------------ longer sweeps
-# The calibration bench with the 4.65 GHz stretch channel at every corner, outside CI.
-CORNERS := tt ss_cold ff_hot ss_hot_low ff_cold_high
+# The 4.65 GHz stretch channel alone at the four corners where CI does not run it (CI runs it
+# at tt). Each corner's output goes to build/stretch/CORNER.log; a failed corner is recorded
+# there and the target goes on to the next, then fails at the end.
+STRETCH_CORNERS := ss_cold ff_hot ss_hot_low ff_cold_high
 stretch:
-	@for corner in $(CORNERS); do \
-	    RETAP_ALL_CHANNELS=1 $(SIGNOFF) sim signoff/retap.toml cal --corner $$corner || exit 1; \
-	done
+	@mkdir -p build/stretch; status=0; \
+	for corner in $(STRETCH_CORNERS); do \
+	    RETAP_CHANNELS=4p65 $(SIGNOFF) sim signoff/retap.toml cal --corner $$corner \
+	        > build/stretch/$$corner.log 2>&1 || { echo "stretch: $$corner failed" >&2; status=1; }; \
+	    grep -E '^\s*cal\.' build/stretch/$$corner.log | sed "s/^/$$corner: /"; \
+	done; exit $$status
 
 clean:
 	rm -rf build

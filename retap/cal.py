@@ -22,6 +22,9 @@ STRETCH = "4p65"
 # straight to the transient operating point. The real run starts Newton from the probe's node
 # voltages, which at tt takes more than ngspice's default 100 iterations.
 PROBE_OPTIONS = "gminsteps=0 srcsteps=0"
+# Where Newton's first attempt ends in NaN, the transient operating point inherits them (4.65 GHz
+# at ff_cold_high), so the second probe skips that attempt. It took about 4 minutes there.
+PROBE_ATTEMPTS = (PROBE_OPTIONS, f"{PROBE_OPTIONS} noopiter")
 SETTLED_OPTIONS = "itl1=500"
 
 # Transient with a 5 ps maximum step, because a 20 ps step moved a ring period by 800 ppm.
@@ -100,11 +103,20 @@ def run_settled(deck, folder, name, measures_may_fail=False):
     does not, the real run holds the probe's voltages as initial conditions, and says so.
     """
     nodes = folder / f"{name}_nodes.txt"
-    probe = operating_point_deck(deck, folder, name, PROBE_OPTIONS, nodes)
-    nodes.unlink(missing_ok=True)
-    run_ngspice(probe, folder, f"{name}_op")
-    # A failed operating point still writes its file, with NaN for every node.
-    if not nodes.exists() or re.search(r"(?i)\bnan\b", nodes.read_text()):
+    for attempt, options in enumerate(PROBE_ATTEMPTS):
+        probe = operating_point_deck(deck, folder, name, options, nodes)
+        nodes.unlink(missing_ok=True)
+        try:
+            run_ngspice(probe, folder, f"{name}_op{attempt}")
+        except BenchError as failure:
+            problem = str(failure)
+        else:
+            # A failed operating point still writes its file, with NaN for every node.
+            if nodes.exists() and not re.search(r"(?i)\bnan\b", nodes.read_text()):
+                break
+            problem = "its node voltages are missing or NaN"
+        print(f"cal: probe {attempt} of {folder / name} ({options}) failed: {problem}", file=sys.stderr)
+    else:
         raise BenchError(f"the probe found no operating point for {folder / name}")
 
     guesses = folder / f"{name}_nodeset.txt"
@@ -399,15 +411,26 @@ def channel(env, label, centre, ch):
     return lines, [f"{label}: {miss}" for miss in misses], None
 
 
+def chosen_channels(corner_name):
+    """The channels to run: RETAP_CHANNELS names them, else all at tt and the locked two elsewhere."""
+    names = os.environ.get("RETAP_CHANNELS", "").split()
+    known = [entry[0] for entry in CHANNELS]
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise BenchError(f"RETAP_CHANNELS names {' '.join(unknown)}; the channels are {' '.join(known)}")
+    if names:
+        return [entry for entry in CHANNELS if entry[0] in names]
+    return [entry for entry in CHANNELS if corner_name == "tt" or entry[0] != STRETCH]
+
+
 def main():
     env = corner()
 
     # Channels run one after the other. signoff runs the five corners side by side, and a
     # whole-circuit ngspice run holds about 1.5 GB, so three at a corner filled the machine.
     # The 4.65 GHz stretch channel gates nothing, so CI runs it at tt alone; `make stretch`
-    # sets RETAP_ALL_CHANNELS=1 to run it at every corner.
-    every = env["name"] == "tt" or os.environ.get("RETAP_ALL_CHANNELS") == "1"
-    results = [channel(env, *entry) for entry in CHANNELS if every or entry[0] != STRETCH]
+    # names it in RETAP_CHANNELS to run it alone at every corner.
+    results = [channel(env, *entry) for entry in chosen_channels(env["name"])]
 
     # A figure that could not be measured is left out, so its row fails as not measured; a
     # simulation that failed fails the bench.
