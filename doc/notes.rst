@@ -397,3 +397,30 @@ Cause
 Fix
    None yet. It bears on ring entry and on the first wave of each pulse, and is listed.
 
+
+25. Line: ring stage delay off the launch wave's
+================================================
+
+Symptom
+   In the array with its mux, combiner and bias cell at tt (CH=1, RANGE 1, code 64), the
+   first pulse wave took 130.96 ps a hop from N1 to N17, and the settled ring laps 135.1 to
+   135.3 ps, 3.2% longer. This is the line part of the ring rows' error.
+
+Cause
+   Two parts, split by holding VBN and VBP with ideal sources (ngspice runs of a scratch deck
+   with the tt models, 2026-12-21).
+
+   * The rails move with the line's own activity (review finding F1). VBN rose from 916.4 to
+     923.9 mV while the first wave ran and sat at 911.5 mV in ring mode, and VBP went from
+     761.1 to 754.5 mV and then to 763.0 mV. Holding the rails at the ring-mode values
+     instead of the rest values lengthened the hop by 1.05% in both modes.
+   * With the rails held, the first wave after rest and the settled ring still differ, and by
+     an amount that grows with the number of off bits: +2.8% at code 0, +1.0% at code 64 and
+     -0.2% at code 127 (first wave against the ring). The off bits' bottom plates and the
+     series-MIM nodes float, so the bank's load depends on its history (review finding F5).
+   Wider enable devices in every stage (eight times) did not hold the rails: VBN still moved
+   +3.7 mV with the wave and -6.3 mV in ring mode.
+
+Fix
+   Under way: rails held against the line's activity, and a defined DC level on every
+   floating plate. The rows stay pending until both are in.

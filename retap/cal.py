@@ -33,11 +33,20 @@ MAX_STEP = "5p"
 # Time the flush may take before the return stage takes over, by process corner.
 FLUSH_ALLOWANCE = {"ss": 21e-9, "tt": 14e-9, "ff": 16e-9}
 
-# Reference setting of the loading run, mid-bank at the second range.
-REFERENCE = {"range": 1, "code": 64}
+# Loading runs: ring mode at both ends of the bank, on the 4.05 GHz channel at the second range,
+# once a corner. The ring closes once the entering wave has passed 20 hops, and one period of
+# warm-up comes before the four periods measured, with one more in hand for a slower line.
+LOADING_CHANNEL = 1
+LOADING_RANGE = 1
+LOADING_CODES = (0, 127)
+ENTRY_HOPS = 20
+RING_WARMUP = 1
+RING_MEASURED = 4
 WAVES = ["load", "trig", "tap0p", "ring_oe", "i_vdd", "i_vdrv", "tap1p", "tap1n", "tap16p", "tap16n"]
 
 RING_PERIODS = 5.5
+SETTLED_DRIFT_PPM = 100
+STATUS_GOOD = 0
 TAP_HOPS = 15
 TRIG_HIGH = 5e-9
 TRIG_PERIOD = 15e-9
@@ -197,26 +206,62 @@ def model_fc(params, range_code, code):
     return 0.5 / (params[f"td0_{range_code}"] * 1e-12 * scale)
 
 
-def loading(env, ch, params):
-    """Scale the chain's stage delays to the line's own loads.
+def ring_deck(env, ch, range_code, code, td_estimate, waves):
+    """benches/ring.sp at one setting, long enough for the warm-up and measured periods."""
+    close = 0.1e-9 + ENTRY_HOPS * td_estimate
+    stop = close + 0.3e-9 + (RING_WARMUP + RING_MEASURED + 1) * 36 * td_estimate
+    fields = {
+        "header": env["header"], "netlist": env["netlist"], "root": str(ROOT),
+        "ch0": ch & 1, "ch1": ch >> 1, "range0": range_code & 1, "range1": range_code >> 1,
+        "close": f"{close:.6g}", "stop": f"{stop:.6g}", "step": MAX_STEP, "waves": str(waves),
+    }
+    fields |= {f"c{i}": (code >> i) & 1 for i in range(7)}
+    text = (ROOT / "benches" / "ring.sp").read_text()
+    return re.sub(r"@(\w+)@", lambda match: str(fields[match[1]]), text), close
 
-    The chain carries a stand-in for the taps, combiner, BPSK and wiring loads. One pulse of the
-    whole circuit at the reference setting gives the centroid that those loads really make, and
-    every td0 is scaled by the ratio, so the bank steps of the chain are kept.
+
+def ring_stage_delay(env, ch, range_code, code, td_estimate, folder):
+    """Stage delay of the line in place, a ring period over 36, and its drift a period in ppm."""
+    waves = folder / f"ring_{code}.txt"
+    deck, close = ring_deck(env, ch, range_code, code, td_estimate, waves)
+    run_ngspice(deck, folder, f"ring_{code}")
+    time, columns = measure.read_wrdata(waves, ["tap0p", "vbn", "vbp"])
+    settled = close + RING_WARMUP * 36 * td_estimate
+    period = measure.ring_period(time, columns["tap0p"], settled)
+    return period / 36, measure.ring_drift(time, columns["tap0p"], settled)
+
+
+def loading(env, params):
+    """Fit the chain's model to the line in place from ring mode at codes 0 and 127.
+
+    The chain carries a stand-in for the taps, combiner, BPSK and wiring loads. The line in
+    place is modelled as the chain with a node capacitance added (a, as a fraction of the
+    chain's code-0 node) and its current scaled (1/s), so that the bank's own capacitance keeps
+    its value. Ring mode at the two ends of the bank gives both, from what the chip itself can
+    see: t_ring(code) = s * td0 * (1 + a + sum of k over the code's bits).
     """
-    folder = env["dir"] / f"load_ch{ch}"
-    waves = folder / "waves.txt"
-    times = pulse_timeline(env)
-    run_settled(whole_deck(env, ch, REFERENCE, times, waves), folder, "whole")
-    time, columns = measure.read_wrdata(waves, WAVES)
-    burst_time, burst = window(time, columns["load"], times["first"] + 0.5e-9,
-                               times["first"] + BURST_SPAN)
-    centroid, _ = measure.spectrum_centroid(burst_time, burst)
-    factor = model_fc(params, REFERENCE["range"], REFERENCE["code"]) / centroid
+    folder = env["dir"] / "loading"
+    td0 = params[f"td0_{LOADING_RANGE}"] * 1e-12
+    span = sum(params[f"k{bit}"] for bit in range(7))
+    ratios, drifts = [], []
+    for code in LOADING_CODES:
+        estimate = td0 * (1 + span * code / 127)
+        td_ring, drift = ring_stage_delay(env, LOADING_CHANNEL, LOADING_RANGE, code, estimate, folder)
+        ratios.append(td_ring / td0)
+        drifts.append(drift)
+    scale = (ratios[1] - ratios[0]) / span
+    return {"code0": ratios[0], "scale": scale, "added": ratios[0] / scale - 1,
+            "drift": max(drifts, key=abs)}
+
+
+def loaded(params, fit):
+    """The chain's parameters of any channel with the fitted loading of the line in place."""
     scaled = dict(params)
     for range_code in range(4):
-        scaled[f"td0_{range_code}"] = params[f"td0_{range_code}"] * factor
-    return scaled, factor
+        scaled[f"td0_{range_code}"] = params[f"td0_{range_code}"] * fit["code0"]
+    for bit in range(7):
+        scaled[f"k{bit}"] = params[f"k{bit}"] / (1 + fit["added"])
+    return scaled
 
 
 def write_params(params, path):
@@ -265,17 +310,6 @@ def timeline(env, td_estimate):
                      (second, vdd)]),
         "cal": pwl([(0, 0), (cal_on, vdd), (cal_off, 0)]),
         "bpsk": pwl([(0, 0), (first + 11e-9, vdd)]),
-    }
-
-
-def pulse_timeline(env):
-    """One BPSK-low pulse from a line at rest, for the loading run."""
-    vdd = env["vdd"]
-    first = 0.2e-9 + LINE_REST
-    return {
-        "first": first, "stop": first + BURST_SPAN + 0.5e-9,
-        "trig": pwl([(0, vdd), (0.2e-9, 0), (first, vdd)]),
-        "cal": pwl([(0, 0)]), "bpsk": pwl([(0, 0)]),
     }
 
 
@@ -362,9 +396,10 @@ def figures(env, label, centre, pick, times, time, columns):
         settled = handover + start
         half_period = 0.5 * (ring_time[-1] - settled) / RING_PERIODS
         period = measure.ring_period(ring_time, ring_wave, settled + half_period)
+        drift = measure.ring_drift(ring_time, ring_wave, settled + half_period)
+        out[f"ring_drift_{label}_ppm"] = drift
         fc = out[f"fc_{label}_mhz"] * 1e6
-        out[f"ring_{label}_err_ppm"] = abs(18 / period - fc) / fc * 1e6
-        out[f"ring_drift_{label}_ppm"] = measure.ring_drift(ring_time, ring_wave, settled + half_period)
+        error = abs(18 / period - fc) / fc * 1e6
 
         # Split of the ring error: the ring's stage delay against the launch wave's mean tap
         # interval (line timing), and the centroid against that interval (shaping).
@@ -373,6 +408,12 @@ def figures(env, label, centre, pick, times, time, columns):
                                          first, TAP_HOPS, vdd / 2)
         out[f"line_{label}_ppm"] = (period / 36 / tap_delay - 1) * 1e6
         out[f"shaping_{label}_ppm"] = (2 * tap_delay * fc - 1) * 1e6
+
+        # A ring that has not settled is not the circuit's, so its error is refused.
+        if abs(drift) > SETTLED_DRIFT_PPM:
+            raise BenchError(f"the ring still drifts {drift:.0f} ppm a period, so its error of "
+                             f"{error:.0f} ppm against the pulse is refused")
+        out[f"ring_{label}_err_ppm"] = error
 
     # energy of the BPSK-low pulse over its whole PRF period
     def energy():
@@ -390,17 +431,17 @@ def figures(env, label, centre, pick, times, time, columns):
 
 # ------------------------------------------------------------------ main
 
-def channel(env, label, centre, ch):
+def channel(env, label, centre, ch, chain, fit):
     """Every figure of one channel, as printed lines, and the reason it stopped short if it did."""
     lines = []
     try:
-        params, factor = loading(env, ch, characterise(env, ch))
-        lines.append(f"loading_{label} = {factor:.6f}")
         params_path = env["dir"] / f"model_{label}.txt"
-        write_params(params, params_path)
+        write_params(loaded(chain(ch), fit), params_path)
         pick = search(params_path, centre, env["dir"] / f"search_{label}")
         lines += [f"range_{label} = {int(pick['range'])}", f"code_{label} = {int(pick['code'])}",
                   f"status_{label} = {int(pick['status'])}"]
+        if int(pick["status"]) != STATUS_GOOD:
+            raise BenchError(f"the search ended with STATUS {int(pick['status'])}, not good")
         times, time, columns = fire(env, label, ch, pick, 0.5 / pick["fc_hz"])
         values, misses = figures(env, label, centre, pick, times, time, columns)
         lines += [f"{name} = {value:.6g}" for name, value in values.items()]
@@ -430,7 +471,23 @@ def main():
     # whole-circuit ngspice run holds about 1.5 GB, so three at a corner filled the machine.
     # The 4.65 GHz stretch channel gates nothing, so CI runs it at tt alone; `make stretch`
     # names it in RETAP_CHANNELS to run it alone at every corner.
-    results = [channel(env, *entry) for entry in chosen_channels(env["name"])]
+    chains = {}
+
+    def chain(ch):
+        if ch not in chains:
+            chains[ch] = characterise(env, ch)
+        return chains[ch]
+
+    # The loading of the line in place is fitted once a corner, because an added node
+    # capacitance does not depend on the channel's current.
+    try:
+        fit = loading(env, chain(LOADING_CHANNEL))
+    except (BenchError, measure.MeasureError) as error:
+        print(f"cal: loading: {error}", file=sys.stderr)
+        return 1
+    print(f"loading_code0 = {fit['code0']:.6f}\nloading_scale = {fit['scale']:.6f}\n"
+          f"loading_added = {fit['added']:.6f}\nloading_drift_ppm = {fit['drift']:.6g}")
+    results = [channel(env, *entry, chain, fit) for entry in chosen_channels(env["name"])]
 
     # A figure that could not be measured is left out, so its row fails as not measured; a
     # simulation that failed fails the bench.
