@@ -16,115 +16,35 @@ vbias vddb  0 {vdd}
 * ------------------------------------------------------------------ tap edges
 * Each tap side is a 30 ps edge through 2 kohm, about a tap buffer's output, with 2 fF of tap
 * wire. The launch wave leaves tap k at 1 ns + k*td and the reset wave follows 5 ns later,
-* after the shortest TRIG. Both waves repeat once a PRF period.
-vt0p s0p 0 pulse(0 {vdd} {launch+0*td} 30p 30p {hold} {period})
-rt0p s0p t0p 2k
-cwt0p t0p 0 2f
-vt0n s0n 0 pulse({vdd} 0 {launch+0*td} 30p 30p {hold} {period})
-rt0n s0n t0n 2k
-cwt0n t0n 0 2f
-vt1p s1p 0 pulse({vdd} 0 {launch+1*td} 30p 30p {hold} {period})
-rt1p s1p t1p 2k
-cwt1p t1p 0 2f
-vt1n s1n 0 pulse(0 {vdd} {launch+1*td} 30p 30p {hold} {period})
-rt1n s1n t1n 2k
-cwt1n t1n 0 2f
-vt2p s2p 0 pulse(0 {vdd} {launch+2*td} 30p 30p {hold} {period})
-rt2p s2p t2p 2k
-cwt2p t2p 0 2f
-vt2n s2n 0 pulse({vdd} 0 {launch+2*td} 30p 30p {hold} {period})
-rt2n s2n t2n 2k
-cwt2n t2n 0 2f
-vt3p s3p 0 pulse({vdd} 0 {launch+3*td} 30p 30p {hold} {period})
-rt3p s3p t3p 2k
-cwt3p t3p 0 2f
-vt3n s3n 0 pulse(0 {vdd} {launch+3*td} 30p 30p {hold} {period})
-rt3n s3n t3n 2k
-cwt3n t3n 0 2f
-vt4p s4p 0 pulse(0 {vdd} {launch+4*td} 30p 30p {hold} {period})
-rt4p s4p t4p 2k
-cwt4p t4p 0 2f
-vt4n s4n 0 pulse({vdd} 0 {launch+4*td} 30p 30p {hold} {period})
-rt4n s4n t4n 2k
-cwt4n t4n 0 2f
-vt5p s5p 0 pulse({vdd} 0 {launch+5*td} 30p 30p {hold} {period})
-rt5p s5p t5p 2k
-cwt5p t5p 0 2f
-vt5n s5n 0 pulse(0 {vdd} {launch+5*td} 30p 30p {hold} {period})
-rt5n s5n t5n 2k
-cwt5n t5n 0 2f
-vt6p s6p 0 pulse(0 {vdd} {launch+6*td} 30p 30p {hold} {period})
-rt6p s6p t6p 2k
-cwt6p t6p 0 2f
-vt6n s6n 0 pulse({vdd} 0 {launch+6*td} 30p 30p {hold} {period})
-rt6n s6n t6n 2k
-cwt6n t6n 0 2f
-vt7p s7p 0 pulse({vdd} 0 {launch+7*td} 30p 30p {hold} {period})
-rt7p s7p t7p 2k
-cwt7p t7p 0 2f
-vt7n s7n 0 pulse(0 {vdd} {launch+7*td} 30p 30p {hold} {period})
-rt7n s7n t7n 2k
-cwt7n t7n 0 2f
-vt8p s8p 0 pulse(0 {vdd} {launch+8*td} 30p 30p {hold} {period})
-rt8p s8p t8p 2k
-cwt8p t8p 0 2f
-vt8n s8n 0 pulse({vdd} 0 {launch+8*td} 30p 30p {hold} {period})
-rt8n s8n t8n 2k
-cwt8n t8n 0 2f
-vt9p s9p 0 pulse({vdd} 0 {launch+9*td} 30p 30p {hold} {period})
-rt9p s9p t9p 2k
-cwt9p t9p 0 2f
-vt9n s9n 0 pulse(0 {vdd} {launch+9*td} 30p 30p {hold} {period})
-rt9n s9n t9n 2k
-cwt9n t9n 0 2f
-vt10p s10p 0 pulse(0 {vdd} {launch+10*td} 30p 30p {hold} {period})
-rt10p s10p t10p 2k
-cwt10p t10p 0 2f
-vt10n s10n 0 pulse({vdd} 0 {launch+10*td} 30p 30p {hold} {period})
-rt10n s10n t10n 2k
-cwt10n t10n 0 2f
-vt11p s11p 0 pulse({vdd} 0 {launch+11*td} 30p 30p {hold} {period})
-rt11p s11p t11p 2k
-cwt11p t11p 0 2f
-vt11n s11n 0 pulse(0 {vdd} {launch+11*td} 30p 30p {hold} {period})
-rt11n s11n t11n 2k
-cwt11n t11n 0 2f
-vt12p s12p 0 pulse(0 {vdd} {launch+12*td} 30p 30p {hold} {period})
-rt12p s12p t12p 2k
-cwt12p t12p 0 2f
-vt12n s12n 0 pulse({vdd} 0 {launch+12*td} 30p 30p {hold} {period})
-rt12n s12n t12n 2k
-cwt12n t12n 0 2f
-vt13p s13p 0 pulse({vdd} 0 {launch+13*td} 30p 30p {hold} {period})
-rt13p s13p t13p 2k
-cwt13p t13p 0 2f
-vt13n s13n 0 pulse(0 {vdd} {launch+13*td} 30p 30p {hold} {period})
-rt13n s13n t13n 2k
-cwt13n t13n 0 2f
-vt14p s14p 0 pulse(0 {vdd} {launch+14*td} 30p 30p {hold} {period})
-rt14p s14p t14p 2k
-cwt14p t14p 0 2f
-vt14n s14n 0 pulse({vdd} 0 {launch+14*td} 30p 30p {hold} {period})
-rt14n s14n t14n 2k
-cwt14n t14n 0 2f
-vt15p s15p 0 pulse({vdd} 0 {launch+15*td} 30p 30p {hold} {period})
-rt15p s15p t15p 2k
-cwt15p t15p 0 2f
-vt15n s15n 0 pulse(0 {vdd} {launch+15*td} 30p 30p {hold} {period})
-rt15n s15n t15n 2k
-cwt15n t15n 0 2f
-vt16p s16p 0 pulse(0 {vdd} {launch+16*td} 30p 30p {hold} {period})
-rt16p s16p t16p 2k
-cwt16p t16p 0 2f
-vt16n s16n 0 pulse({vdd} 0 {launch+16*td} 30p 30p {hold} {period})
-rt16n s16n t16n 2k
-cwt16n t16n 0 2f
-vt17p s17p 0 pulse({vdd} 0 {launch+17*td} 30p 30p {hold} {period})
-rt17p s17p t17p 2k
-cwt17p t17p 0 2f
-vt17n s17n 0 pulse(0 {vdd} {launch+17*td} 30p 30p {hold} {period})
-rt17n s17n t17n 2k
-cwt17n t17n 0 2f
+* after the shortest TRIG. Both waves repeat once a PRF period. With rise=1 the P side rises on
+* the launch wave, with rise=0 it falls, so that the taps alternate as along the line.
+.subckt tap_edges TP TN at=0 rise=1
+vp  sp 0 pulse({vdd*(1-rise)} {vdd*rise} {at} 30p 30p {hold} {period})
+rp  sp TP 2k
+cwp TP 0 2f
+vn  sn 0 pulse({vdd*rise} {vdd*(1-rise)} {at} 30p 30p {hold} {period})
+rn  sn TN 2k
+cwn TN 0 2f
+.ends tap_edges
+
+xt0  t0p t0n tap_edges at={launch+0*td} rise=1
+xt1  t1p t1n tap_edges at={launch+1*td} rise=0
+xt2  t2p t2n tap_edges at={launch+2*td} rise=1
+xt3  t3p t3n tap_edges at={launch+3*td} rise=0
+xt4  t4p t4n tap_edges at={launch+4*td} rise=1
+xt5  t5p t5n tap_edges at={launch+5*td} rise=0
+xt6  t6p t6n tap_edges at={launch+6*td} rise=1
+xt7  t7p t7n tap_edges at={launch+7*td} rise=0
+xt8  t8p t8n tap_edges at={launch+8*td} rise=1
+xt9  t9p t9n tap_edges at={launch+9*td} rise=0
+xt10 t10p t10n tap_edges at={launch+10*td} rise=1
+xt11 t11p t11n tap_edges at={launch+11*td} rise=0
+xt12 t12p t12n tap_edges at={launch+12*td} rise=1
+xt13 t13p t13n tap_edges at={launch+13*td} rise=0
+xt14 t14p t14n tap_edges at={launch+14*td} rise=1
+xt15 t15p t15n tap_edges at={launch+15*td} rise=0
+xt16 t16p t16n tap_edges at={launch+16*td} rise=1
+xt17 t17p t17n tap_edges at={launch+17*td} rise=0
 
 * ------------------------------------------------------------------ driver bias
 * The bias cell makes VBD as in the whole circuit, on its own supply so that its current can be

@@ -440,8 +440,6 @@ def channel(env, label, centre, ch, chain, fit):
         pick = search(params_path, centre, env["dir"] / f"search_{label}")
         lines += [f"range_{label} = {int(pick['range'])}", f"code_{label} = {int(pick['code'])}",
                   f"status_{label} = {int(pick['status'])}"]
-        if int(pick["status"]) != STATUS_GOOD:
-            raise BenchError(f"the search ended with STATUS {int(pick['status'])}, not good")
         times, time, columns = fire(env, label, ch, pick, 0.5 / pick["fc_hz"])
         values, misses = figures(env, label, centre, pick, times, time, columns)
         lines += [f"{name} = {value:.6g}" for name, value in values.items()]
@@ -449,7 +447,12 @@ def channel(env, label, centre, ch, chain, fit):
         misses = [str(error)]
     except BenchError as error:
         return lines, [], f"{label}: {error}"
-    return lines, [f"{label}: {miss}" for miss in misses], None
+    misses = [f"{label}: {miss}" for miss in misses]
+
+    # The chip fires at the code it ended on, so the figures stand, but the bench fails.
+    if int(pick["status"]) != STATUS_GOOD:
+        return lines, misses, f"{label}: the search ended with STATUS {int(pick['status'])}, not good"
+    return lines, misses, None
 
 
 def chosen_channels(corner_name):

@@ -2,7 +2,9 @@
 * driver.spice  current-mode pad driver, eight switched legs
 * ==============================================================================
 
-* ------------------------------------------------------------------ one leg
+* ------------------------------------------------------------------------------
+* One leg
+* ------------------------------------------------------------------------------
 * Multi-finger devices put their drains inside: with nf fingers of width wf, the drain has
 * nf/2 stripes and the source nf/2+1, each 0.29 um long.
 
@@ -14,50 +16,50 @@
 * than from a gate delay, which grows by half at 1.62 V and -20 C. At 4.05 GHz the lag trims
 * the switch gate pulse to 0.6 to 0.9 t_d, which flattens the spectral slope of the burst
 * and pulls its centroid back towards 1/(2 t_d), at less charge for the same swing.
-* fast copy, a fanout near 2 into the gate's off input
-xpf1 fast1 IN VDRV VDRV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnf1 fast1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpf2 fast2 fast1 VDRV VDRV sky130_fd_pr__pfet_01v8 w=6 nf=2 l=0.15 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xnf2 fast2 fast1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* slow copy, a small pair whose fall the starving device sets
-xps1 slow1 IN VDRV VDRV sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xns1 slow1 IN starve VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* long channel, so the starving current does not hinge on the narrow-width threshold
-xnst starve VBD VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
-* sharpens the starved ramp before the gate
-xps2 slow2 slow1 VDRV VDRV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xns2 slow2 slow1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The fast copy switches the leg off, so its pull-up is the strong one. The slow copy's
-* pull-up only restores the node after the fast one.
-xpa mid fast2 VDRV VDRV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpb mid slow2 VDRV VDRV sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* the slow copy switches the leg on, so its pull-down sits next to the output
-xnb mid slow2 stack VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xna stack fast2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* fast copy
+xpf1  fast1  IN     VDRV   VDRV   sky130_fd_pr__pfet_01v8     w=3     l=0.15        ad=0.87   as=0.87   pd=6.58  ps=6.58   $ fanout near 2 into the off input of the gate
+xnf1  fast1  IN     VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58  ps=2.58   $ fanout near 2 into the off input of the gate
+xpf2  fast2  fast1  VDRV   VDRV   sky130_fd_pr__pfet_01v8     w=6     l=0.15  nf=2  ad=0.87   as=1.74   pd=6.58  ps=13.16  $ drives the off input of the gate
+xnf2  fast2  fast1  VSS    VSS    sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58  ps=4.58   $ drives the off input of the gate
+
+* slow copy
+xps1  slow1  IN     VDRV   VDRV   sky130_fd_pr__pfet_01v8     w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58  ps=3.58   $ small, so the starved fall sets the lag
+xns1  slow1  IN     starve VSS    sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58  ps=2.58   $ small, so the starved fall sets the lag
+xnst  starve VBD    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1.6   l=0.5         ad=0.464  as=0.464  pd=3.78  ps=3.78   $ long, so the lag does not hinge on narrow-width Vt
+xps2  slow2  slow1  VDRV   VDRV   sky130_fd_pr__pfet_01v8     w=3     l=0.15        ad=0.87   as=0.87   pd=6.58  ps=6.58   $ sharpens the starved ramp
+xns2  slow2  slow1  VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58  ps=2.58   $ sharpens the starved ramp
+
+* gate of both copies
+* The fast copy switches the leg off, so its pull-up is the strong one. The slow copy switches
+* it on, so its pull-down sits next to the output.
+xpa   mid    fast2  VDRV   VDRV   sky130_fd_pr__pfet_01v8     w=3     l=0.15        ad=0.87   as=0.87   pd=6.58  ps=6.58   $ strong pull-up, ends the pulse
+xpb   mid    slow2  VDRV   VDRV   sky130_fd_pr__pfet_01v8     w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58  ps=1.58   $ only restores the node after the fast copy
+xnb   mid    slow2  stack  VSS    sky130_fd_pr__nfet_01v8     w=3     l=0.15        ad=0.87   as=0.87   pd=6.58  ps=6.58   $ next to the output, starts the pulse
+xna   stack  fast2  VSS    VSS    sky130_fd_pr__nfet_01v8     w=3     l=0.15        ad=0.87   as=0.87   pd=6.58  ps=6.58   $ series pair of the gate
 
 * gate driver
-* Taper at a fanout near 2.5 with pull-ups three times the pull-downs, so that every edge up
-* to the switch gate stays near 20 ps.
-xpa1 drv1 mid VDRV VDRV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xna1 drv1 mid VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpa2 drv2 drv1 VDRV VDRV sky130_fd_pr__pfet_01v8 w=7.5 nf=2 l=0.15 ad=1.0875 as=2.175 pd=8.08 ps=16.16
-xna2 drv2 drv1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 nf=2 l=0.15 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xpa3 gate drv2 VDRV VDRV sky130_fd_pr__pfet_01v8 w=18 nf=4 l=0.15 ad=2.61 as=3.915 pd=19.16 ps=28.74
-xna3 gate drv2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 nf=2 l=0.15 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* Pull-ups are three times the pull-downs, so every edge up to the switch gate stays near 20 ps.
+xpa1  drv1   mid    VDRV   VDRV   sky130_fd_pr__pfet_01v8     w=3     l=0.15        ad=0.87   as=0.87   pd=6.58  ps=6.58   $ taper at a fanout near 2.5
+xna1  drv1   mid    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58  ps=2.58   $ taper at a fanout near 2.5
+xpa2  drv2   drv1   VDRV   VDRV   sky130_fd_pr__pfet_01v8     w=7.5   l=0.15  nf=2  ad=1.0875 as=2.175  pd=8.08  ps=16.16  $ taper at a fanout near 2.5
+xna2  drv2   drv1   VSS    VSS    sky130_fd_pr__nfet_01v8     w=2.5   l=0.15  nf=2  ad=0.3625 as=0.725  pd=3.08  ps=6.16   $ taper at a fanout near 2.5
+xpa3  gate   drv2   VDRV   VDRV   sky130_fd_pr__pfet_01v8     w=18    l=0.15  nf=4  ad=2.61   as=3.915  pd=19.16 ps=28.74  $ drives the switch gate, about 20 ps
+xna3  gate   drv2   VSS    VSS    sky130_fd_pr__nfet_01v8     w=6     l=0.15  nf=2  ad=0.87   as=1.74   pd=6.58  ps=13.16  $ drives the switch gate, about 20 ps
 
 * switch and sink
-* Low-threshold switch: the short gate pulse at 1.62 V and -20 C must still lift it well
-* clear of the sink, and a wider standard device would load the pad with its drain.
-xsw RFOUT gate tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 nf=8 l=0.15 ad=4.64 as=5.8 pd=34.32 ps=42.9
-* about 10 mA at 1.18 V on VBD
-xcs tail VBD VSS VSS sky130_fd_pr__nfet_01v8 w=64 nf=16 l=0.15 ad=9.28 as=10.44 pd=68.64 ps=77.22
+* The switch is a low-threshold device: the short gate pulse at 1.62 V and -20 C must still lift
+* it well clear of the sink, and a wider standard device would load the pad with its drain.
+xsw   RFOUT  gate   tail   VSS    sky130_fd_pr__nfet_01v8_lvt w=32    l=0.15  nf=8  ad=4.64   as=5.8    pd=34.32 ps=42.9   $ low threshold, light drain on the pad
+xcs   tail   VBD    VSS    VSS    sky130_fd_pr__nfet_01v8     w=64    l=0.15  nf=16 ad=9.28   as=10.44  pd=68.64 ps=77.22  $ about 10 mA at 1.18 V on VBD
 
 .ends driver_leg
 
-* ==============================================================================
+* ------------------------------------------------------------------------------
+* Eight legs
+* ------------------------------------------------------------------------------
 .subckt driver PULSE1 PULSE2 PULSE3 PULSE4 PULSE5 PULSE6 PULSE7 PULSE8 VBD RFOUT VDRV VSS
 
-* ------------------------------------------------------------------ legs
 * The pulses never overlap, so one leg at a time pulls RFOUT down.
 xleg1 PULSE1 VBD RFOUT VDRV VSS driver_leg
 xleg2 PULSE2 VBD RFOUT VDRV VSS driver_leg
