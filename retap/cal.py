@@ -39,19 +39,33 @@ FLUSH_ALLOWANCE = {"ss": 21e-9, "tt": 14e-9, "ff": 16e-9}
 LOADING_CHANNEL = 1
 LOADING_RANGE = 1
 LOADING_CODES = (0, 127)
+ENTRY_LAUNCH = 0.1e-9
 ENTRY_HOPS = 20
+ENTRY_GAP = 0.3e-9
 RING_WARMUP = 1
 RING_MEASURED = 4
 WAVES = ["load", "trig", "tap0p", "ring_oe", "i_vdd", "i_vdrv", "tap1p", "tap1n", "tap16p", "tap16n"]
 
+# Hops of one lap of the ring, so a ring period is 2 * RING_HOPS stage delays and the pulse's
+# centre frequency is estimated as RING_HOPS over the period. TAP_HOPS lie between T1 and T16.
+RING_HOPS = 18
+TAP_HOPS = 15
 RING_PERIODS = 5.5
 SETTLED_DRIFT_PPM = 100
 STATUS_GOOD = 0
-TAP_HOPS = 15
+
+# Whole-circuit timeline. The burst is read from BURST_LEAD after TRIG for BURST_SPAN, BPSK
+# rises between the two pulses, and the idle current comes from the quiet end of the first
+# PRF period, ENERGY_IDLE after TRIG until ENERGY_LEAD before the second.
+CAL_ON = 0.2e-9
 TRIG_HIGH = 5e-9
 TRIG_PERIOD = 15e-9
 LINE_REST = 5e-9
+BURST_LEAD = 0.5e-9
 BURST_SPAN = 6e-9
+BPSK_RISE = 11e-9
+ENERGY_IDLE = 12e-9
+ENERGY_LEAD = 0.3e-9
 EDGE = 100e-12
 
 
@@ -208,12 +222,13 @@ def model_fc(params, range_code, code):
 
 def ring_deck(env, ch, range_code, code, td_estimate, waves):
     """benches/ring.sp at one setting, long enough for the warm-up and measured periods."""
-    close = 0.1e-9 + ENTRY_HOPS * td_estimate
-    stop = close + 0.3e-9 + (RING_WARMUP + RING_MEASURED + 1) * 36 * td_estimate
+    close = ENTRY_LAUNCH + ENTRY_HOPS * td_estimate
+    stop = close + ENTRY_GAP + (RING_WARMUP + RING_MEASURED + 1) * 2 * RING_HOPS * td_estimate
     fields = {
         "header": env["header"], "netlist": env["netlist"], "root": str(ROOT),
         "ch0": ch & 1, "ch1": ch >> 1, "range0": range_code & 1, "range1": range_code >> 1,
-        "close": f"{close:.6g}", "stop": f"{stop:.6g}", "step": MAX_STEP, "waves": str(waves),
+        "launch": f"{ENTRY_LAUNCH:.6g}", "close": f"{close:.6g}", "stop": f"{stop:.6g}",
+        "step": MAX_STEP, "waves": str(waves),
     }
     fields |= {f"c{i}": (code >> i) & 1 for i in range(7)}
     text = (ROOT / "benches" / "ring.sp").read_text()
@@ -221,14 +236,14 @@ def ring_deck(env, ch, range_code, code, td_estimate, waves):
 
 
 def ring_stage_delay(env, ch, range_code, code, td_estimate, folder):
-    """Stage delay of the line in place, a ring period over 36, and its drift a period in ppm."""
+    """Stage delay of the line in place from its ring period, and its drift a period in ppm."""
     waves = folder / f"ring_{code}.txt"
     deck, close = ring_deck(env, ch, range_code, code, td_estimate, waves)
     run_ngspice(deck, folder, f"ring_{code}")
     time, columns = measure.read_wrdata(waves, ["tap0p", "vbn", "vbp"])
-    settled = close + RING_WARMUP * 36 * td_estimate
+    settled = close + RING_WARMUP * 2 * RING_HOPS * td_estimate
     period = measure.ring_period(time, columns["tap0p"], settled)
-    return period / 36, measure.ring_drift(time, columns["tap0p"], settled)
+    return period / (2 * RING_HOPS), measure.ring_drift(time, columns["tap0p"], settled)
 
 
 def loading(env, params):
@@ -296,20 +311,20 @@ def pwl(points):
 
 def timeline(env, td_estimate):
     vdd = env["vdd"]
-    ring_period = 36 * td_estimate
+    ring_period = 2 * RING_HOPS * td_estimate
     # TRIG falls as CAL rises, so the reset wave is flushed out with the rest of the line.
-    cal_on = 0.2e-9
+    cal_on = CAL_ON
     oe_latest = cal_on + FLUSH_ALLOWANCE[env["process"]]
     cal_off = oe_latest + RING_PERIODS * ring_period
     first = cal_off + LINE_REST
     second = first + TRIG_PERIOD
     return {
         "cal_on": cal_on, "cal_off": cal_off, "first": first, "second": second,
-        "stop": second + BURST_SPAN + 0.5e-9,
+        "stop": second + BURST_LEAD + BURST_SPAN,
         "trig": pwl([(0, vdd), (cal_on, 0), (first, vdd), (first + TRIG_HIGH, 0),
                      (second, vdd)]),
         "cal": pwl([(0, 0), (cal_on, vdd), (cal_off, 0)]),
-        "bpsk": pwl([(0, 0), (first + 11e-9, vdd)]),
+        "bpsk": pwl([(0, 0), (first + BPSK_RISE, vdd)]),
     }
 
 
@@ -364,7 +379,7 @@ def figures(env, label, centre, pick, times, time, columns):
 
     # pulse with BPSK low
     def pulse():
-        burst_time, burst = window(time, columns["load"], first + 0.5e-9, first + BURST_SPAN)
+        burst_time, burst = window(time, columns["load"], first + BURST_LEAD, first + BURST_SPAN)
         # cycles first, because it refuses a load that never moved, where a spectrum is noise
         cycles = measure.burst_cycles(burst_time, burst, idle=vdrv)
         fc, bandwidth = measure.spectrum_centroid(burst_time, burst)
@@ -399,14 +414,14 @@ def figures(env, label, centre, pick, times, time, columns):
         drift = measure.ring_drift(ring_time, ring_wave, settled + half_period)
         out[f"ring_drift_{label}_ppm"] = drift
         fc = out[f"fc_{label}_mhz"] * 1e6
-        error = abs(18 / period - fc) / fc * 1e6
+        error = abs(RING_HOPS / period - fc) / fc * 1e6
 
         # Split of the ring error: the ring's stage delay against the launch wave's mean tap
         # interval (line timing), and the centroid against that interval (shaping).
         tap_delay = measure.tap_interval((time, columns["tap1p"], columns["tap1n"]),
                                          (time, columns["tap16p"], columns["tap16n"]),
                                          first, TAP_HOPS, vdd / 2)
-        out[f"line_{label}_ppm"] = (period / 36 / tap_delay - 1) * 1e6
+        out[f"line_{label}_ppm"] = (period / (2 * RING_HOPS) / tap_delay - 1) * 1e6
         out[f"shaping_{label}_ppm"] = (2 * tap_delay * fc - 1) * 1e6
 
         # A ring that has not settled is not the circuit's, so its error is refused.
@@ -419,7 +434,8 @@ def figures(env, label, centre, pick, times, time, columns):
     def energy():
         supplies = [(-columns["i_vdd"], vdd), (-columns["i_vdrv"], vdrv)]
         out[f"energy_{label}_pj"] = measure.energy_per_pulse(
-            time, supplies, first - 0.3e-9, second - 0.3e-9, (first + 12e-9, second - 0.3e-9))
+            time, supplies, first - ENERGY_LEAD, second - ENERGY_LEAD,
+            (first + ENERGY_IDLE, second - ENERGY_LEAD))
 
     group("pulse", pulse)
     if f"fc_{label}_mhz" in out:

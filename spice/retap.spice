@@ -2,7 +2,8 @@
 * retap.spice  top level of the retap impulse generator
 * ==============================================================================
 * Estimated wire loads: 2 fF for about 10 um of tap wire to the combiner, 6 fF for about
-* 30 um from the combiner to the pad driver, 5 fF on the long control nets and on RING_DIV.
+* 30 um from the combiner to the pad driver, 5 fF on the long control nets, on LIP and LIN and on
+* RING_DIV.
 
 .subckt retap VDD VSS VDRV IREF TRIG BPSK CH0 CH1 CAL RANGE0 RANGE1 C0 C1 C2 C3 C4 C5 C6 RFOUT RING_DIV
 
@@ -16,6 +17,8 @@ cwpdp PASS_DP VSS 5f
 cwoe RING_OE VSS 5f
 cwoeb RING_OEB VSS 5f
 cwlast LAST VSS 5f
+cwlip LIP VSS 5f
+cwlin LIN VSS 5f
 
 * ------------------------------------------------------------------ line
 xmux LAUNCH PASS_D PASS_DP LIP LIN DP DN DPP DPN N0P N0N VDD VSS bpsk_mux
