@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test pytest signoff demo stretch clean
+.PHONY: all setup test pytest signoff demo stretch crossings clean
 
 all: test
 
@@ -39,11 +39,10 @@ demo:
 	$(SIGNOFF) sim signoff/retap.toml cal --corner tt
 
 # ------------------------------------------------------------------ longer sweeps
-# The 4.65 GHz stretch channel alone at the four corners where CI does not run it (CI runs it
-# at tt). signoff sim reports the other channels' rows as not measured, so each corner's log in
+# The 4.65 GHz stretch channel alone at every corner, outside CI. signoff sim reports the other channels' rows as not measured, so each corner's log in
 # build/stretch/ is read for the channel's own figures and rows; a corner without them is
 # recorded as failed and the target goes on, then fails at the end.
-STRETCH_CORNERS := ss_cold ff_hot ss_hot_low ff_cold_high
+STRETCH_CORNERS := tt ss_cold ff_hot ss_hot_low ff_cold_high
 stretch:
 	@mkdir -p build/stretch; status=0; \
 	for corner in $(STRETCH_CORNERS); do \
@@ -52,6 +51,24 @@ stretch:
 	    grep -E '^cal |^row [a-z_]*4p65,' build/stretch/$$corner.log; \
 	    grep -q 'fc_4p65_err_ppm=' build/stretch/$$corner.log \
 	        || { echo "stretch: no 4.65 GHz figures at $$corner" >&2; status=1; }; \
+	done; exit $$status
+
+# Each block's short bench once at the three crossings beyond the locked corners: fast and hot
+# at 1.62 V, slow and hot with high R and C, fast and cold with low R and C. Each crossing is a
+# locked corner with its supply or temperature moved. Logs go to build/crossings/.
+CROSSING_BENCHES := stage bias ctrl prescaler pulse bpsk
+CROSSINGS := fast_hot_low:ff_hot:vdd=1.62 slow_hot_high_rc:ss_cold:temp=85 fast_cold_low_rc:ff_hot:temp=-20
+crossings:
+	@mkdir -p build/crossings; status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	    for crossing in $(CROSSINGS); do \
+	        IFS=: read name corner setting <<< "$$crossing"; \
+	        extra=""; \
+	        if [ "$$setting" = vdd=1.62 ] && grep -q '{vdrv}' benches/$$bench.sp; then extra="--at vdrv=1.62"; fi; \
+	        $(SIGNOFF) sim signoff/retap.toml $$bench --corner $$corner --at $$setting $$extra \
+	            > build/crossings/$${bench}_$$name.log 2>&1 || status=1; \
+	        grep -E '^row ' build/crossings/$${bench}_$$name.log | sed "s/^/$$name: /"; \
+	    done; \
 	done; exit $$status
 
 clean:

@@ -28,7 +28,7 @@ STOP = 71.9e-9
 QUIET = (40e-9, 55e-9)
 
 COLUMNS = (["load"] + ["tap%dp" % k for k in range(1, 17)] + ["pulse%d" % j for j in range(1, 9)]
-           + ["i_vdd", "i_vdrv", "vbd"] + ["gate%d" % j for j in range(1, 9)] + ["i_vbias", "en"])
+           + ["i_vdd", "i_vdrv", "vbd"] + ["gate%d" % j for j in range(1, 9)] + ["i_vbias", "en", "rfout"])
 
 
 def first(times, what, after=PERIOD):
@@ -105,6 +105,9 @@ def main():
     vbd_sampled = float(np.interp(FIRST_EN_OFF, time, vbd))
     vbd_launch = measure.mean_level(time, vbd, LAUNCH - 0.5e-9, LAUNCH)
 
+    # highest pad voltage, which the switch's drain and the pad devices must stand
+    rfout_max = wave["rfout"].max()
+
     # bias cell supply current with EN high (after the branch has settled) and with EN low
     bias_on = measure.mean_level(time, -wave["i_vbias"], EN_OFF - 1e-9, EN_OFF)
     bias_off = measure.mean_level(time, -wave["i_vbias"], *QUIET)
@@ -133,6 +136,7 @@ def main():
     print("vbd_drift_uv = %.0f" % (vbd_drift * 1e6))
     print("rise_spread_ps = %.4f" % (rise_spread * 1e12))
     print("spread_ps = %.4f" % (spread * 1e12))
+    print("rfout_max_mv = %.1f" % (rfout_max * 1e3))
 
 
 if __name__ == "__main__":

@@ -185,14 +185,17 @@ test or run that covers it. Figures come from the runs named in the design failu
      - Whole-circuit runs started from a shunted operating point, and off-bit plates creep.
      - Figures depend on the fallback
      - Partly fixed. Each run starts Newton from the node voltages of a transient-op probe of
-       the same circuit and shunt. Where Newton does not converge, the run holds the probe's
-       state as initial conditions and the bench says so. The plates still have no defined DC
-       level.
-     - Calibration bench; plate DC level and the settled-start refusal (pending).
+       the same circuit and shunt, and a second probe skips Newton's first attempt where that
+       ends in NaN. Where Newton does not converge, the run holds the probe's state as initial
+       conditions and the bench says so. A ring that still drifts more than 100 ppm a period
+       has its ring error refused. The plates still have no defined DC level.
+     - Calibration bench (ring drift figure and refusal); plate DC level (pending).
    * - F6
      - Role names and plan citations in project files.
      - Style
-     - Sections of the sign-off configuration are named by block.
+     - Sections of the sign-off configuration are named by block, the driver is laid out in
+       columns with a reason beside each device, the pulse bench's tap edges are one
+       subcircuit, and the calibration bench's timing numbers are named constants.
      - Reading.
    * - F7
      - N0 carries pass-gate diffusion that no tap hop has.
@@ -208,8 +211,10 @@ test or run that covers it. Figures come from the runs named in the design failu
    * - F9
      - The calibration bench passes over failed measurements and search STATUS.
      - A check that cannot run may pass
-     - Partly fixed. A failed or transient operating point now fails the bench.
-     - Calibration bench (pending for STATUS and measurement failures).
+     - Fixed. A failed operating point, a failed simulation and a search STATUS other than
+       good fail the bench; a failed measurement leaves its figure out, so its row fails as not
+       measured. The loading comes from ring mode, so the loading run without a burst is gone.
+     - Calibration bench.
    * - F10
      - Measurement tests miss cases.
      - Slips could pass
@@ -219,18 +224,22 @@ test or run that covers it. Figures come from the runs named in the design failu
    * - F11
      - The chain bench's tap loads are lighter than the combiner's.
      - Biased model
-     - Not fixed in the stage bench. The mismatch bench loads every tap with the combiner.
-     - Model rows (pending).
+     - Fixed. The chain bench loads every tap with a receiver as the combiner presents it and
+       3 fF of tap wire, and the model's loading now comes from ring mode of the line in place.
+     - Stage bench; model rows.
    * - F12
      - LIP, LIN and RING_DIV have no wire load.
      - Optimistic BPSK and prescaler edges
-     - Partly fixed. The mismatch bench loads LIP and LIN with 5 fF.
+     - Fixed. LIP, LIN and RING_DIV carry 5 fF in the top level and in the benches that hold
+       those nets.
      - BPSK and prescaler rows.
    * - F13
      - The model is scaled by the pulse it should predict.
      - Calibrated rows are no evidence
-     - Not fixed yet.
-     - Cal and model rows (pending).
+     - Fixed. The calibration bench fits the model to ring mode of the line in place (array,
+       mux, combiner and prescaler) at codes 0 and 127, once a corner. The calibrated rows then
+       show the ring-against-pulse error that a chip calibrating on its ring would see.
+     - Cal and model rows (pending while the line part of the ring error stands).
    * - F14
      - CI does not fit a smaller machine.
      - Blocks landing
@@ -255,7 +264,8 @@ test or run that covers it. Figures come from the runs named in the design failu
    * - D2
      - A one-code loading fit fails on the extracted array.
      - Breaks model rows
-     - Not fixed yet.
+     - Fixed. The fit takes two codes and returns an added node capacitance and a current
+       scale, so the bank fractions stay those of the chain.
      - Model rows (pending).
    * - D3
      - The ring rows never saw pulse-mode rails.

@@ -471,8 +471,8 @@ def channel(env, label, centre, ch, chain, fit):
     return lines, misses, None
 
 
-def chosen_channels(corner_name):
-    """The channels to run: RETAP_CHANNELS names them, else all at tt and the locked two elsewhere."""
+def chosen_channels():
+    """The channels to run: RETAP_CHANNELS names them, else the two that the locked rows hold."""
     names = os.environ.get("RETAP_CHANNELS", "").split()
     known = [entry[0] for entry in CHANNELS]
     unknown = [name for name in names if name not in known]
@@ -480,7 +480,7 @@ def chosen_channels(corner_name):
         raise BenchError(f"RETAP_CHANNELS names {' '.join(unknown)}; the channels are {' '.join(known)}")
     if names:
         return [entry for entry in CHANNELS if entry[0] in names]
-    return [entry for entry in CHANNELS if corner_name == "tt" or entry[0] != STRETCH]
+    return [entry for entry in CHANNELS if entry[0] != STRETCH]
 
 
 def main():
@@ -488,8 +488,8 @@ def main():
 
     # Channels run one after the other. signoff runs the five corners side by side, and a
     # whole-circuit ngspice run holds about 1.5 GB, so three at a corner filled the machine.
-    # The 4.65 GHz stretch channel gates nothing, so CI runs it at tt alone; `make stretch`
-    # names it in RETAP_CHANNELS to run it alone at every corner.
+    # The 4.65 GHz stretch channel gates nothing and is left to `make stretch`, which names it
+    # in RETAP_CHANNELS at every corner.
     chains = {}
 
     def chain(ch):
@@ -506,7 +506,7 @@ def main():
         return 1
     print(f"loading_code0 = {fit['code0']:.6f}\nloading_scale = {fit['scale']:.6f}\n"
           f"loading_added = {fit['added']:.6f}\nloading_drift_ppm = {fit['drift']:.6g}")
-    results = [channel(env, *entry, chain, fit) for entry in chosen_channels(env["name"])]
+    results = [channel(env, *entry, chain, fit) for entry in chosen_channels()]
 
     # A figure that could not be measured is left out, so its row fails as not measured; a
     # simulation that failed fails the bench.
