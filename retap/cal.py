@@ -39,6 +39,9 @@ FLUSH_ALLOWANCE = {"ss": 21e-9, "tt": 14e-9, "ff": 16e-9}
 LOADING_CHANNEL = 1
 LOADING_RANGE = 1
 LOADING_CODES = (0, 127)
+# The ring ran 6 to 8% slower than the chain at tt and ff_hot, so the loading runs are timed
+# for a stage delay 10% above the chain's.
+RING_OVER_CHAIN = 1.1
 ENTRY_LAUNCH = 0.1e-9
 ENTRY_HOPS = 20
 ENTRY_GAP = 0.3e-9
@@ -52,7 +55,6 @@ RING_HOPS = 18
 TAP_HOPS = 15
 RING_PERIODS = 5.5
 SETTLED_DRIFT_PPM = 100
-STATUS_GOOD = 0
 
 # Whole-circuit timeline. The burst is read from BURST_LEAD after TRIG for BURST_SPAN, BPSK
 # rises between the two pulses, and the idle current comes from the quiet end of the first
@@ -260,7 +262,7 @@ def loading(env, params):
     span = sum(params[f"k{bit}"] for bit in range(7))
     ratios, drifts = [], []
     for code in LOADING_CODES:
-        estimate = td0 * (1 + span * code / 127)
+        estimate = RING_OVER_CHAIN * td0 * (1 + span * code / 127)
         td_ring, drift = ring_stage_delay(env, LOADING_CHANNEL, LOADING_RANGE, code, estimate, folder)
         ratios.append(td_ring / td0)
         drifts.append(drift)
@@ -463,12 +465,9 @@ def channel(env, label, centre, ch, chain, fit):
         misses = [str(error)]
     except BenchError as error:
         return lines, [], f"{label}: {error}"
-    misses = [f"{label}: {miss}" for miss in misses]
-
-    # The chip fires at the code it ended on, so the figures stand, but the bench fails.
-    if int(pick["status"]) != STATUS_GOOD:
-        return lines, misses, f"{label}: the search ended with STATUS {int(pick['status'])}, not good"
-    return lines, misses, None
+    # The chip fires at the code it ended on, so the figures stand; the STATUS rows catch a
+    # search that did not end good.
+    return lines, [f"{label}: {miss}" for miss in misses], None
 
 
 def chosen_channels():
