@@ -74,7 +74,8 @@ the design and the test or run that covers it. A finding whose cover comes in la
    * - R9
      - The BPSK stage drove two stage nodes, so the inserted delay was 11% long.
      - Breaks bpsk rows
-     - Identical end stages D and D' each drive their own pass gate, with B ahead of D'.
+     - Identical end stages D and D' each drive their own pass gate, with B ahead of D'. An
+       entry stage ahead of each of D and B gives both branches a line edge.
      - Locked bpsk rows and the BPSK block bench.
    * - R10
      - The loop and B had no inversion planned, so the ring latched and BPSK-high pulses were

@@ -162,11 +162,12 @@ Cause
    ss_cold). The pass gates on N0 are common to both paths and are not the cause.
 
 Fix
-   Not in the product yet. An entry stage of the stage cell ahead of each of D and B, with
-   crossed outputs so that the launch still pulls N0P low, put the error at 2.2 to 4.1% at all
-   five corners in that block bench (`signoff sim` of the bpsk bench on a copy, 2026-12-21).
-   It adds two stages to the array, so it waits for a review of the changed array and a
-   whole-circuit run at every corner; the row stays pending.
+   An entry stage of the stage cell ahead of each of D and B, with crossed outputs so that the
+   launch still pulls N0P low, gives both branches a line edge. The array carries them with the
+   loads of every other hop. The block bench, timed over taps 1 to 16 on both sides, now reads
+   2.2% at tt, 3.0% at ss_cold, 2.8% at ff_hot, 3.4% at ss_hot_low and 2.3% at ff_cold_high
+   (`signoff sim` of the bpsk bench). The whole-circuit BPSK rows of the calibration bench
+   have not been rerun with the entry stages, and the changed array has not been reviewed.
 
 11. Stage: the chain did not switch
 ===================================
@@ -397,8 +398,28 @@ Cause
 Fix
    None yet. It bears on ring entry and on the first wave of each pulse, and is listed.
 
+25. BPSK block bench: N0 moved while BPSK toggled
+=================================================
 
-25. Line: ring stage delay off the launch wave's
+Symptom
+   The first cuts of the block bench watched N0P from 4.5 ns (tt) and 6 ns (ss_cold) after
+   TRIG fell, and read 263 mV at tt and 409 mV at ss_cold against the 100 mV row, while the
+   last tap stayed within 0.2 mV. No wave had been launched.
+
+Cause
+   The reset wave reaches N17 4.2 ns (tt) to 5.6 ns (ss_cold) after TRIG falls, because the
+   lead time alone is 1.1 to 2 ns. The disabled return stage then kicks N0P down by 0.4 V
+   (tt) to 0.6 V (ss_hot_low), as in note 24, and N0P recovers through the pass gate over
+   several ns.
+
+Fix
+   The bench watches from 8.5 ns after TRIG falls, so its low periods are 13 ns. Both
+   measured launches follow the same 13 ns low period and the same 2.5 ns from the last BPSK
+   edge, because a 13 ns period ahead of the BPSK-low launch and a 10 ns one ahead of the
+   BPSK-high launch read 1.3% at tt and 2.1% at ss_cold against 2.2% and 3.0% with equal
+   periods.
+
+26. Line: ring stage delay off the launch wave's
 ================================================
 
 Symptom

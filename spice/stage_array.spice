@@ -35,10 +35,15 @@ xr   N17P N17N N0N  N0P  TAP17P TAP17N RING_OE RING_OEB VBP VBN C0 C1 C2 C3 C4 C
 * ------------------------------------------------------------------------------
 * BPSK branch
 * ------------------------------------------------------------------------------
-xd   LIP  LIN  DP   DN   dtp    dtn    VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+* Entry stages give D and B a line edge, because the converter's edges are slow and skewed
+* and D lost more to them than B did. Their pairs are crossed, so the launch still pulls N0P low.
+xed  LIP  LIN  EDN  EDP  edtp   edtn   VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xeb  LIP  LIN  EBN  EBP  ebtp   ebtn   VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+
+xd   EDP  EDN  DP   DN   dtp    dtn    VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
 
 * B's pair crossed, so B and D' together do not invert
-xb   LIP  LIN  BN   BP   btp    btn    VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xb   EBP  EBN  BN   BP   btp    btn    VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
 xdd  BP   BN   DPP  DPN  ftp    ftn    VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
 
 * ------------------------------------------------------------------------------
@@ -50,26 +55,34 @@ xe2  VSS  VDD  e2p  e2n  e2tp   e2tn   VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD 
 * ------------------------------------------------------------------------------
 * Tap loads where no combiner input sits
 * ------------------------------------------------------------------------------
-xrndtp  rdtp  dtp  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
-xrpdtp  rdtp  dtp  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
-xrndtn  rdtn  dtn  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
-xrpdtn  rdtn  dtn  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
-xrnbtp  rbtp  btp  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
-xrpbtp  rbtp  btp  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
-xrnbtn  rbtn  btn  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
-xrpbtn  rbtn  btn  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
-xrnftp  rftp  ftp  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
-xrpftp  rftp  ftp  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
-xrnftn  rftn  ftn  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
-xrpftn  rftn  ftn  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
-xrne1tp re1tp e1tp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
-xrpe1tp re1tp e1tp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
-xrne1tn re1tn e1tn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
-xrpe1tn re1tn e1tn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
-xrne2tp re2tp e2tp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
-xrpe2tp re2tp e2tp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
-xrne2tn re2tn e2tn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ same as a combiner input
-xrpe2tn re2tn e2tn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ same as a combiner input
+xrnedtp redtp edtp VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
+xrpedtp redtp edtp VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
+xrnedtn redtn edtn VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
+xrpedtn redtn edtn VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
+xrnebtp rebtp ebtp VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
+xrpebtp rebtp ebtp VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
+xrnebtn rebtn ebtn VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
+xrpebtn rebtn ebtn VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
+xrndtp  rdtp  dtp  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
+xrpdtp  rdtp  dtp  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
+xrndtn  rdtn  dtn  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
+xrpdtn  rdtn  dtn  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
+xrnbtp  rbtp  btp  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
+xrpbtp  rbtp  btp  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
+xrnbtn  rbtn  btn  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
+xrpbtn  rbtn  btn  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
+xrnftp  rftp  ftp  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
+xrpftp  rftp  ftp  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
+xrnftn  rftn  ftn  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
+xrpftn  rftn  ftn  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
+xrne1tp re1tp e1tp VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
+xrpe1tp re1tp e1tp VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
+xrne1tn re1tn e1tn VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
+xrpe1tn re1tn e1tn VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
+xrne2tp re2tp e2tp VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
+xrpe2tp re2tp e2tp VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
+xrne2tn re2tn e2tn VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
+xrpe2tn re2tn e2tn VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -111,6 +124,10 @@ cwN16P  N16P  VSS 5f
 cwN16N  N16N  VSS 5f
 cwN17P  N17P  VSS 5f
 cwN17N  N17N  VSS 5f
+cwEDP   EDP   VSS 5f
+cwEDN   EDN   VSS 5f
+cwEBP   EBP   VSS 5f
+cwEBN   EBN   VSS 5f
 cwDP    DP    VSS 5f
 cwDN    DN    VSS 5f
 cwBP    BP    VSS 5f
@@ -159,6 +176,10 @@ ct16P   TAP16P  VSS 3f
 ct16N   TAP16N  VSS 3f
 ct17P   TAP17P  VSS 3f
 ct17N   TAP17N  VSS 3f
+ctedtp edtp  VSS 3f
+ctedtn edtn  VSS 3f
+ctebtp ebtp  VSS 3f
+ctebtn ebtn  VSS 3f
 ctdtp  dtp   VSS 3f
 ctdtn  dtn   VSS 3f
 ctbtp  btp   VSS 3f

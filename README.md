@@ -11,7 +11,7 @@ ring through one return stage and counting the ring through a TSPC divide-by-32 
 ## 1. Block diagram
 
 ```
-            IREF  CH[1:0] RANGE[1:0]                      CODE[6:0] (all 23 stages)
+            IREF  CH[1:0] RANGE[1:0]                      CODE[6:0] (all 25 stages)
               |        |                                        |
           +---v--------v---+  VBP VBN                            |
   EN ---->|      bias      |--------------+                      |
@@ -122,7 +122,7 @@ and each whole-circuit run of about 70 ns costs about 10 CPU minutes.
 |---|---|
 | spice/ | One SPICE subcircuit a block, and the array and top levels |
 | benches/ | ngspice decks of the block benches, the whole-circuit template |
-| retap/ | Calibration bench, BPSK bench, measurements, search runner |
+| retap/ | Calibration bench, measurements, search runner |
 | rtl/, model/ | Calibration logic and the real-number line model |
 | tests/ | pytest tests, logic benches, test cases, planted faults |
 | signoff/ | Sign-off configuration, locked limits and the pending list |
