@@ -1,4 +1,4 @@
-whole retap circuit: ring entry, ring mode, two pulses
+whole retap circuit: ring entry and ring mode, or two pulses
 * ==============================================================================
 * whole.cir  whole-circuit template of the calibration bench
 * ==============================================================================
@@ -18,7 +18,7 @@ iiref vdd iref 20u
 rsref vdd iref 10meg
 
 * ------------------------------------------------------------------ control inputs
-* TRIG starts high so the operating point holds a flushed line, then falls at 1 ns.
+* TRIG starts high so the operating point holds a flushed line, then falls at 0.2 ns.
 * 100 ps edges through 200 ohm, as from a logic output.
 vtrig trig_s 0 pwl(@trig@)
 rtrig trig_s trig 200
@@ -66,10 +66,12 @@ xcount ring_div 0 0 vdd vdd ring_div_b sky130_fd_sc_hd__inv_1
 
 .save v(load) v(trig) v(xdut.tap0p) v(xdut.ring_oe) i(vvdd) i(vvdrv)
 + v(xdut.tap1p) v(xdut.tap1n) v(xdut.tap16p) v(xdut.tap16n)
++ v(xdut.vbn) v(xdut.vbp) v(xdut.xarray.xt8.p3)
 .tran 1p @stop@ 0 @step@
 .control
 run
 wrdata @waves@ v(load) v(trig) v(xdut.tap0p) v(xdut.ring_oe) i(vvdd) i(vvdrv)
 + v(xdut.tap1p) v(xdut.tap1n) v(xdut.tap16p) v(xdut.tap16n)
++ v(xdut.vbn) v(xdut.vbp) v(xdut.xarray.xt8.p3)
 .endc
 .end

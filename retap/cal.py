@@ -47,7 +47,9 @@ ENTRY_HOPS = 20
 ENTRY_GAP = 0.3e-9
 RING_WARMUP = 1
 RING_MEASURED = 4
-WAVES = ["load", "trig", "tap0p", "ring_oe", "i_vdd", "i_vdrv", "tap1p", "tap1n", "tap16p", "tap16n"]
+WAVES = ["load", "trig", "tap0p", "ring_oe", "i_vdd", "i_vdrv", "tap1p", "tap1n", "tap16p", "tap16n",
+         "vbn", "vbp", "plate"]
+RAIL_WINDOW = 1e-9
 
 # Hops of one lap of the ring, so a ring period is 2 * RING_HOPS stage delays and the pulse's
 # centre frequency is estimated as RING_HOPS over the period. TAP_HOPS lie between T1 and T16.
@@ -311,21 +313,28 @@ def pwl(points):
     return " ".join(text)
 
 
-def timeline(env, td_estimate):
+def ring_timeline(env, td_estimate):
+    """Ring entry and ring mode: CAL rises as TRIG falls, so the reset wave is flushed too."""
     vdd = env["vdd"]
-    ring_period = 2 * RING_HOPS * td_estimate
-    # TRIG falls as CAL rises, so the reset wave is flushed out with the rest of the line.
-    cal_on = CAL_ON
-    oe_latest = cal_on + FLUSH_ALLOWANCE[env["process"]]
-    cal_off = oe_latest + RING_PERIODS * ring_period
-    first = cal_off + LINE_REST
+    oe_latest = CAL_ON + FLUSH_ALLOWANCE[env["process"]]
+    cal_off = oe_latest + RING_PERIODS * 2 * RING_HOPS * td_estimate
+    return {
+        "cal_on": CAL_ON, "oe_latest": oe_latest, "cal_off": cal_off, "stop": cal_off,
+        "trig": pwl([(0, vdd), (CAL_ON, 0)]),
+        "cal": pwl([(0, 0), (CAL_ON, vdd)]),
+        "bpsk": pwl([(0, 0)]),
+    }
+
+
+def pulse_timeline(env):
+    """Two pulses from the rest state of pulse mode, BPSK low and then high."""
+    vdd = env["vdd"]
+    first = CAL_ON + LINE_REST
     second = first + TRIG_PERIOD
     return {
-        "cal_on": cal_on, "cal_off": cal_off, "first": first, "second": second,
-        "stop": second + BURST_LEAD + BURST_SPAN,
-        "trig": pwl([(0, vdd), (cal_on, 0), (first, vdd), (first + TRIG_HIGH, 0),
-                     (second, vdd)]),
-        "cal": pwl([(0, 0), (cal_on, vdd), (cal_off, 0)]),
+        "first": first, "second": second, "stop": second + BURST_LEAD + BURST_SPAN,
+        "trig": pwl([(0, vdd), (CAL_ON, 0), (first, vdd), (first + TRIG_HIGH, 0), (second, vdd)]),
+        "cal": pwl([(0, 0)]),
         "bpsk": pwl([(0, 0), (first + BPSK_RISE, vdd)]),
     }
 
@@ -346,12 +355,18 @@ def whole_deck(env, ch, pick, times, waves):
 
 
 def fire(env, label, ch, pick, td_estimate):
+    """The ring run and the pulse run of one channel, each from its own operating point.
+
+    The pulses start from the rest state of pulse mode, not from rails still in their ring
+    state a few ns after the ring stops.
+    """
     folder = env["dir"] / f"whole_{label}"
-    waves = folder / "waves.txt"
-    times = timeline(env, td_estimate)
-    run_settled(whole_deck(env, ch, pick, times, waves), folder, "whole")
-    time, columns = measure.read_wrdata(waves, WAVES)
-    return times, time, columns
+    runs = {}
+    for name, times in (("ring", ring_timeline(env, td_estimate)), ("pulse", pulse_timeline(env))):
+        waves = folder / f"{name}_waves.txt"
+        run_settled(whole_deck(env, ch, pick, times, waves), folder, name)
+        runs[name] = (times, *measure.read_wrdata(waves, WAVES))
+    return runs
 
 
 # ------------------------------------------------------------------ figures
@@ -363,14 +378,16 @@ def window(time, values, start, stop):
     return time[keep], values[keep]
 
 
-def figures(env, label, centre, pick, times, time, columns):
+def figures(env, label, centre, pick, runs):
     """The figures of one channel, and the reasons for any that could not be measured.
 
     The groups are measured apart, so a ring that never reaches four cycles still leaves the
     pulse figures, and the other way round.
     """
     vdd, vdrv = env["vdd"], env["vdrv"]
+    times, time, columns = runs["pulse"]
     first, second = times["first"], times["second"]
+    ring_times, ring_time_axis, ring_columns = runs["ring"]
     out, misses = {}, []
 
     def group(name, measure_group):
@@ -401,11 +418,12 @@ def figures(env, label, centre, pick, times, time, columns):
 
     # ring mode
     def ring():
-        crossings = measure.crossings(time, columns["ring_oe"], vdd / 2, "rise")
+        crossings = measure.crossings(ring_time_axis, ring_columns["ring_oe"], vdd / 2, "rise")
         if crossings.size == 0:
             raise BenchError("the return stage was never enabled")
         handover = float(crossings[0])
-        ring_time, ring_wave = window(time, columns["tap0p"], handover, times["cal_off"])
+        ring_time, ring_wave = window(ring_time_axis, ring_columns["tap0p"], handover,
+                                      ring_times["cal_off"])
         start = measure.ring_startup(ring_time, ring_wave, handover, vdd)
         out[f"ring_start_{label}_ns"] = start * 1e9
 
@@ -432,6 +450,17 @@ def figures(env, label, centre, pick, times, time, columns):
                              f"{error:.0f} ppm against the pulse is refused")
         out[f"ring_{label}_err_ppm"] = error
 
+    # Rails over the second half of ring mode and just ahead of the first pulse, and the plate
+    # of bit 3 of T8 on its P side, off at most codes, in both runs
+    def rails():
+        end = ring_times["cal_off"]
+        start = 0.5 * (ring_times["oe_latest"] + end)
+        for rail in ("vbn", "vbp", "plate"):
+            ring_level = measure.mean_level(ring_time_axis, ring_columns[rail], start, end)
+            pulse_level = measure.mean_level(time, columns[rail], first - RAIL_WINDOW, first)
+            out[f"{rail}_ring_{label}_mv"] = ring_level * 1e3
+            out[f"{rail}_pulse_{label}_mv"] = pulse_level * 1e3
+
     # energy of the BPSK-low pulse over its whole PRF period
     def energy():
         supplies = [(-columns["i_vdd"], vdd), (-columns["i_vdrv"], vdrv)]
@@ -443,6 +472,7 @@ def figures(env, label, centre, pick, times, time, columns):
     if f"fc_{label}_mhz" in out:
         group("bpsk", bpsk)
         group("ring", ring)
+    group("rails", rails)
     group("energy", energy)
     return out, misses
 
@@ -458,8 +488,8 @@ def channel(env, label, centre, ch, chain, fit):
         pick = search(params_path, centre, env["dir"] / f"search_{label}")
         lines += [f"range_{label} = {int(pick['range'])}", f"code_{label} = {int(pick['code'])}",
                   f"status_{label} = {int(pick['status'])}"]
-        times, time, columns = fire(env, label, ch, pick, 0.5 / pick["fc_hz"])
-        values, misses = figures(env, label, centre, pick, times, time, columns)
+        runs = fire(env, label, ch, pick, 0.5 / pick["fc_hz"])
+        values, misses = figures(env, label, centre, pick, runs)
         lines += [f"{name} = {value:.6g}" for name, value in values.items()]
     except measure.MeasureError as error:
         misses = [str(error)]
