@@ -35,15 +35,15 @@ xr   N17P N17N N0N  N0P  TAP17P TAP17N RING_OE RING_OEB VBP VBN C0 C1 C2 C3 C4 C
 * ------------------------------------------------------------------------------
 * BPSK branch
 * ------------------------------------------------------------------------------
-* One entry stage gives D and B a line edge, because the converter's edges are slow and
-* skewed and D lost more to them than B did. It is shared, so its delay and its mismatch are
-* common to both BPSK paths. Its pair is crossed, so the launch still pulls N0P low.
-xe   LIP  LIN  LEN  LEP  etp    etn    VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+* Entry stages give D and B a line edge, because the converter's edges are slow and skewed
+* and D lost more to them than B did. Their pairs are crossed, so the launch still pulls N0P low.
+xed  LIP  LIN  EDN  EDP  edtp   edtn   VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xeb  LIP  LIN  EBN  EBP  ebtp   ebtn   VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
 
-xd   LEP  LEN  DP   DN   dtp    dtn    VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xd   EDP  EDN  DP   DN   dtp    dtn    VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
 
 * B's pair crossed, so B and D' together do not invert
-xb   LEP  LEN  BN   BP   btp    btn    VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
+xb   EBP  EBN  BN   BP   btp    btn    VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
 xdd  BP   BN   DPP  DPN  ftp    ftn    VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage
 
 * ------------------------------------------------------------------------------
@@ -55,10 +55,14 @@ xe2  VSS  VDD  e2p  e2n  e2tp   e2tn   VDD VSS VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD 
 * ------------------------------------------------------------------------------
 * Tap loads where no combiner input sits
 * ------------------------------------------------------------------------------
-xrnetp  retp  etp  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
-xrpetp  retp  etp  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
-xrnetn  retn  etn  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
-xrpetn  retn  etn  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
+xrnedtp redtp edtp VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
+xrpedtp redtp edtp VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
+xrnedtn redtn edtn VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
+xrpedtn redtn edtn VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
+xrnebtp rebtp ebtp VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
+xrpebtp rebtp ebtp VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
+xrnebtn rebtn ebtn VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
+xrpebtn rebtn ebtn VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
 xrndtp  rdtp  dtp  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
 xrpdtp  rdtp  dtp  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
 xrndtn  rdtn  dtn  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
@@ -120,9 +124,10 @@ cwN16P  N16P  VSS 5f
 cwN16N  N16N  VSS 5f
 cwN17P  N17P  VSS 5f
 cwN17N  N17N  VSS 5f
-* the entry stage reaches both D and B, about one and a half hops
-cwLEP   LEP   VSS 8f
-cwLEN   LEN   VSS 8f
+cwEDP   EDP   VSS 5f
+cwEDN   EDN   VSS 5f
+cwEBP   EBP   VSS 5f
+cwEBN   EBN   VSS 5f
 cwDP    DP    VSS 5f
 cwDN    DN    VSS 5f
 cwBP    BP    VSS 5f
@@ -171,8 +176,10 @@ ct16P   TAP16P  VSS 3f
 ct16N   TAP16N  VSS 3f
 ct17P   TAP17P  VSS 3f
 ct17N   TAP17N  VSS 3f
-ctetp  etp   VSS 3f
-ctetn  etn   VSS 3f
+ctedtp edtp  VSS 3f
+ctedtn edtn  VSS 3f
+ctebtp ebtp  VSS 3f
+ctebtn ebtn  VSS 3f
 ctdtp  dtp   VSS 3f
 ctdtn  dtn   VSS 3f
 ctbtp  btp   VSS 3f
