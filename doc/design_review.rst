@@ -271,8 +271,10 @@ test or run that covers it. Figures come from the runs named in the design failu
    * - D3
      - The ring rows never saw pulse-mode rails.
      - Breaks ring rows on silicon
-     - Not fixed yet.
-     - Bias rows at the tightened budget (pending).
+     - Partly fixed. The calibration bench fires its two pulses in a run of their own from the
+       rest state of pulse mode, and prints VBN, VBP and an off-bit plate in ring mode and
+       ahead of the first pulse. The rails are not yet held against the line's activity.
+     - Rail figures of the cal bench; bias rows at the tightened budget (pending).
    * - D4
      - Sources stand in for the logic in the whole-circuit run.
      - Breaks the function rows' conditions
@@ -283,3 +285,60 @@ test or run that covers it. Figures come from the runs named in the design failu
      - Degrades the CI aim
      - Waits for the drawn array.
      - Run of record (pending).
+
+4. Review of the changed plan
+=============================
+
+The entry stages ahead of D and B and the model fitted to ring mode were given to a reviewer
+with the specification alone (E1 to E5). The table below gives each finding and what answers
+it. The reviewer's numbers are first-principles estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The loading is fitted on the 4.05 GHz channel at one RANGE and applied to every RANGE
+       and channel. A part of the stage delay that does not scale with current would leave the
+       3.45 GHz model some 6000 ppm off.
+     - Breaks cal_3p45 and model_3p45
+     - None yet. The fitted terms are a capacitance ratio and a current scale, which do not
+       depend on the channel to first order.
+     - cal_3p45 and model_3p45 at every corner, fired at the model's code on another RANGE.
+   * - E2
+     - The two-code fit agrees exactly at codes 0 and 127, so agreement there proves nothing,
+       and a per-bit error in place shows only between them.
+     - Model agreement could not fail
+     - The model rows are taken at the code the search chose, which is not a fit code unless
+       the search ran out of reach, and a STATUS row catches that.
+     - model rows, cal_status rows; the agreement row over codes 0, 64 and 127 (pending with
+       the full model).
+   * - E3
+     - Two separate entry stages made the inserted delay depend on five unmatched stages
+       instead of three, about 1.29 times the sigma.
+     - BPSK under mismatch
+     - Tried and withdrawn (design failure note 27). One shared entry stage read 6.1% at tt
+       and 6.2% at ss_hot_low on the block bench, against 2.2% and 3.4% with two, so the array
+       keeps two entry stages.
+     - bpsk_block row; a mismatch run of the BPSK delay (pending).
+   * - E4
+     - The block bench takes the inserted delay against a tap interval, not half the RF cycle
+       of the calibrated pulse, and has not been run at the crossings.
+     - BPSK margin
+     - The locked BPSK rows take the delay against half the RF cycle of the calibrated pulse
+       in the calibration bench at every corner, and `make crossings` runs the block bench at
+       the three crossings.
+     - bpsk_3p45 and bpsk_4p05 rows; crossings record.
+   * - E5
+     - The model's stage delay is now the ring's, so the model rows carry the ring-against-pulse
+       offset as well as any fit error; loading counted twice if the model added the combiner.
+     - Model rows
+     - By design: the model has no separate combiner loading, so nothing is counted twice. The
+       line and shaping figures split the offset.
+     - model rows; line and shaping figures of the cal bench.
+

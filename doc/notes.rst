@@ -445,3 +445,24 @@ Cause
 Fix
    Under way: rails held against the line's activity, and a defined DC level on every
    floating plate. The rows stay pending until both are in.
+
+27. BPSK: one shared entry stage put the inserted delay short
+=============================================================
+
+Symptom
+   With one entry stage driving both D and B, in place of one ahead of each, the block bench
+   read 6.1% at tt, 4.5% at ss_cold, 4.4% at ff_hot and 6.2% at ss_hot_low, the inserted delay
+   short of the mean tap interval (124.7 against 132.8 ps at tt). With two entry stages the
+   same bench read 2.2 to 3.4% at all five corners (`signoff sim` of the bpsk bench,
+   2026-12-21).
+
+Cause
+   The inserted delay is B's hop with D' against D. B drives one stage input, while D drives
+   N0 through its pass gate, so with a shared edge into both the difference is short of a
+   line hop. With two entry stages, the stage ahead of B was about 11 ps slower than the one
+   ahead of D, which made up most of it.
+
+Fix
+   The array keeps two entry stages. The shared stage was tried because it would make the
+   entry's mismatch common to both paths (review finding E3); a mismatch run of the BPSK
+   delay is listed.
