@@ -459,8 +459,9 @@ Symptom
 Cause
    The inserted delay is B's hop with D' against D. B drives one stage input, while D drives
    N0 through its pass gate, so with a shared edge into both the difference is short of a
-   line hop. With two entry stages, the stage ahead of B was about 11 ps slower than the one
-   ahead of D, which made up most of it.
+   line hop. The two benches differ by about 11 ps at tt, which suggests that with two entry
+   stages the one ahead of B, loaded by B's input, runs that much slower than the one ahead
+   of D and makes up most of it. The entry stages' own delays were not measured apart.
 
 Fix
    The array keeps two entry stages. The shared stage was tried because it would make the
