@@ -467,3 +467,37 @@ Fix
    The array keeps two entry stages. The shared stage was tried because it would make the
    entry's mismatch common to both paths (review finding E3); a mismatch run of the BPSK
    delay is listed.
+
+28. Bank: off-bit plates start the first wave from another state than the ring's
+================================================================================
+
+Symptom
+   With the rails held by ideal sources at tt (CH=1, RANGE 1, code 0), the first pulse wave
+   was 3.6% slower a hop than the settled ring over N5 to N15, and 1.5% at code 64. At code
+   127 the two agreed within 60 ppm over the same hops.
+
+Cause
+   The operating point leaves an off plate under a node that rests high at 0 V, with its
+   square charged to VDD. The first fall drives the plate to about -0.74 V, the off switch's
+   drain conducts and the square loads the node. In the ring the plates stay pumped and creep
+   (-464/+1064 mV on the first lap, -400/+1149 mV on the last, bit 3 of T8). Plates under a
+   node that rests low stay above about -25 mV.
+
+Fix
+   Open after four attempts on a copy of the bank (ngspice runs of the same scratch deck and
+   `signoff sim` of the stage bench, 2026-12-21):
+
+   * A pfet follower from each plate to its output: +5149 ppm over N5 to N15, and the bit-0
+     step turned negative, because the follower's 1 to 2 fF outweigh a 2.6 fF square.
+   * Transmission-gate followers on bits 3 to 6: +1418 ppm, and f(8) came out above f(7) by
+     4.4 LSB.
+   * A bit-gated diode pin to the output, with the small bits as capacitive dividers: +2930
+     ppm, because the pin's own node held about 0.63 V in the ring and 0 V at rest.
+   * Divided bits 0 and 1 and an off-state low-threshold pfet leak on bits 2 to 6: +38 ppm at
+     tt, but +44290 ppm at ss_cold, where 1.5 pA of leak loses to the simulator's 10 Gohm
+     shunt, and +688 ppm at ff_hot, where 371 nA of leak pulls the ring.
+
+   A clean fix needs a hold line into every stage: while the line is idle the bank lines are
+   forced low and a minimum pfet per plate ties it to its own output, so that every plate
+   starts each burst or ring at its node's level. It adds a port to the stage and the array
+   and waits for a review of that change.
