@@ -58,7 +58,8 @@ xpun  TAPN en   VDD VDD sky130_fd_pr__pfet_01v8 w=1.68  l=0.15       ad=0.4872 a
 * ------------------------------------------------------------------------------
 * Switches sit on the bottom plates, so an off bit leaves only its plate
 * parasitic in series with its squares. The floating plates settle over the
-* first edges after a code change or power-up.
+* first edges after a code change or power-up. Bits 4 to 6 are separate squares,
+* so that each draws its own mismatch as drawn squares do.
 xc0p1 OUTP p0a  sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
 xc0p2 p0a  p0b  sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
 xc0p3 p0b  p0c  sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
@@ -81,11 +82,22 @@ xs2p  p2   C2   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 a
 
 xc3p  OUTP p3   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
 xs3p  p3   C3   VSS VSS sky130_fd_pr__nfet_01v8 w=0.65  l=0.15       ad=0.1885 as=0.1885 pd=1.88   ps=1.88   $ 0.65 um per square, R_on C under 5 ps
-xc4p  OUTP p4   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2  $ unit squares in parallel
+xc4p1 OUTP p4   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc4p2 OUTP p4   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
 xs4p  p4   C4   VSS VSS sky130_fd_pr__nfet_01v8 w=1.3   l=0.15       ad=0.377  as=0.377  pd=3.18   ps=3.18   $ 0.65 um per square, R_on C under 5 ps
-xc5p  OUTP p5   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4  $ unit squares in parallel
+xc5p1 OUTP p5   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc5p2 OUTP p5   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc5p3 OUTP p5   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc5p4 OUTP p5   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
 xs5p  p5   C5   VSS VSS sky130_fd_pr__nfet_01v8 w=2.6   l=0.15       ad=0.754  as=0.754  pd=5.78   ps=5.78   $ 0.65 um per square, R_on C under 5 ps
-xc6p  OUTP p6   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8  $ unit squares in parallel
+xc6p1 OUTP p6   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc6p2 OUTP p6   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc6p3 OUTP p6   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc6p4 OUTP p6   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc6p5 OUTP p6   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc6p6 OUTP p6   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc6p7 OUTP p6   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc6p8 OUTP p6   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
 xs6p  p6   C6   VSS VSS sky130_fd_pr__nfet_01v8 w=5.2   l=0.15       ad=1.508  as=1.508  pd=10.98  ps=10.98  $ 0.65 um per square, R_on C under 5 ps
 
 * ------------------------------------------------------------------------------
@@ -113,11 +125,22 @@ xs2n  n2   C2   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 a
 
 xc3n  OUTN n3   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
 xs3n  n3   C3   VSS VSS sky130_fd_pr__nfet_01v8 w=0.65  l=0.15       ad=0.1885 as=0.1885 pd=1.88   ps=1.88   $ 0.65 um per square, R_on C under 5 ps
-xc4n  OUTN n4   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2  $ unit squares in parallel
+xc4n1 OUTN n4   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc4n2 OUTN n4   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
 xs4n  n4   C4   VSS VSS sky130_fd_pr__nfet_01v8 w=1.3   l=0.15       ad=0.377  as=0.377  pd=3.18   ps=3.18   $ 0.65 um per square, R_on C under 5 ps
-xc5n  OUTN n5   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4  $ unit squares in parallel
+xc5n1 OUTN n5   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc5n2 OUTN n5   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc5n3 OUTN n5   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc5n4 OUTN n5   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
 xs5n  n5   C5   VSS VSS sky130_fd_pr__nfet_01v8 w=2.6   l=0.15       ad=0.754  as=0.754  pd=5.78   ps=5.78   $ 0.65 um per square, R_on C under 5 ps
-xc6n  OUTN n6   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8  $ unit squares in parallel
+xc6n1 OUTN n6   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc6n2 OUTN n6   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc6n3 OUTN n6   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc6n4 OUTN n6   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc6n5 OUTN n6   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc6n6 OUTN n6   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc6n7 OUTN n6   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
+xc6n8 OUTN n6   sky130_fd_pr__cap_mim_m3_1 w=1 l=1      $ unit square
 xs6n  n6   C6   VSS VSS sky130_fd_pr__nfet_01v8 w=5.2   l=0.15       ad=1.508  as=1.508  pd=10.98  ps=10.98  $ 0.65 um per square, R_on C under 5 ps
 
 .ends stage
