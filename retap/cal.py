@@ -55,7 +55,7 @@ RAIL_WINDOW = 1e-9
 # centre frequency is estimated as RING_HOPS over the period. TAP_HOPS lie between T1 and T16.
 RING_HOPS = 18
 TAP_HOPS = 15
-RING_PERIODS = 5.5
+RING_PERIODS = 5
 SETTLED_DRIFT_PPM = 100
 
 # Whole-circuit timeline. The burst is read from BURST_LEAD after TRIG for BURST_SPAN, BPSK
