@@ -58,13 +58,14 @@ TAP_HOPS = 15
 RING_PERIODS = 5
 SETTLED_DRIFT_PPM = 100
 
-# Whole-circuit timeline. The burst is read from BURST_LEAD after TRIG for BURST_SPAN, BPSK
-# rises between the two pulses, and the idle current comes from the quiet end of the first
-# PRF period, ENERGY_IDLE after TRIG until ENERGY_LEAD before the second.
+# Whole-circuit timeline. TRIG is low for TRIG_LOW ahead of each pulse, because N0 takes about
+# 10 ns to settle after the reset wave kicks it through the disabled return stage, and a 5 ns
+# rest moved the inserted BPSK delay by 8% of a stage. The burst is read from BURST_LEAD after
+# TRIG for BURST_SPAN, BPSK rises between the two pulses, and the idle current comes from the
+# quiet end of the first PRF period, ENERGY_IDLE after TRIG until ENERGY_LEAD before the second.
 CAL_ON = 0.2e-9
 TRIG_HIGH = 5e-9
-TRIG_PERIOD = 15e-9
-LINE_REST = 5e-9
+TRIG_LOW = 13e-9
 BURST_LEAD = 0.5e-9
 BURST_SPAN = 6e-9
 BPSK_RISE = 11e-9
@@ -329,8 +330,8 @@ def ring_timeline(env, td_estimate):
 def pulse_timeline(env):
     """Two pulses from the rest state of pulse mode, BPSK low and then high."""
     vdd = env["vdd"]
-    first = CAL_ON + LINE_REST
-    second = first + TRIG_PERIOD
+    first = CAL_ON + TRIG_LOW
+    second = first + TRIG_HIGH + TRIG_LOW
     return {
         "first": first, "second": second, "stop": second + BURST_LEAD + BURST_SPAN,
         "trig": pwl([(0, vdd), (CAL_ON, 0), (first, vdd), (first + TRIG_HIGH, 0), (second, vdd)]),
