@@ -60,9 +60,10 @@ SETTLED_DRIFT_PPM = 100
 
 # Whole-circuit timeline. TRIG is low for TRIG_LOW ahead of each pulse, because N0 takes about
 # 10 ns to settle after the reset wave kicks it through the disabled return stage. With 5 ns
-# ahead of the first pulse and 10 ns ahead of the second, the BPSK error read 11.6% at tt. The burst is read from BURST_LEAD after
-# TRIG for BURST_SPAN, BPSK rises between the two pulses, and the idle current comes from the
-# quiet end of the first PRF period, ENERGY_IDLE after TRIG until ENERGY_LEAD before the second.
+# ahead of the first pulse and 10 ns ahead of the second, the BPSK error read 11.6% at tt.
+# The burst is read from BURST_LEAD after TRIG for BURST_SPAN, BPSK rises between the two
+# pulses, and the idle current comes from the quiet end of the first PRF period, ENERGY_IDLE
+# after TRIG until ENERGY_LEAD before the second.
 CAL_ON = 0.2e-9
 TRIG_HIGH = 5e-9
 TRIG_LOW = 13e-9
