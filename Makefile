@@ -39,16 +39,18 @@ demo:
 	$(SIGNOFF) sim signoff/retap.toml cal --corner tt
 
 # ------------------------------------------------------------------ longer sweeps
-# The 4.65 GHz stretch channel alone at every corner, outside CI. signoff sim reports the other channels' rows as not measured, so each corner's log in
+# The 4.65 GHz stretch channel alone at every corner, outside CI; STRETCH_CHANNELS can name the
+# other channels too, so that one run gives all three. signoff sim reports the other channels' rows as not measured, so each corner's log in
 # build/stretch/ is read for the channel's own figures and rows; a corner without them is
 # recorded as failed and the target goes on, then fails at the end.
 STRETCH_CORNERS := tt ss_cold ff_hot ss_hot_low ff_cold_high
+STRETCH_CHANNELS := 4p65
 stretch:
 	@mkdir -p build/stretch; status=0; \
 	for corner in $(STRETCH_CORNERS); do \
-	    RETAP_CHANNELS=4p65 $(SIGNOFF) sim signoff/retap.toml cal --corner $$corner \
+	    RETAP_CHANNELS="$(STRETCH_CHANNELS)" $(SIGNOFF) sim signoff/retap.toml cal --corner $$corner \
 	        > build/stretch/$$corner.log 2>&1; \
-	    grep -E '^cal |^row [a-z_]*4p65,' build/stretch/$$corner.log; \
+	    grep -E '^cal |^row ' build/stretch/$$corner.log | grep -v 'not measured'; \
 	    grep -q 'fc_4p65_err_ppm=' build/stretch/$$corner.log \
 	        || { echo "stretch: no 4.65 GHz figures at $$corner" >&2; status=1; }; \
 	done; exit $$status

@@ -96,9 +96,9 @@ figures), and doc/notes.rst keeps the design failures met so far.
 
 Two commands do all the set-up on a fresh machine with the EDA tools of the image (ngspice,
 Icarus Verilog, Yosys and signoff) and run the work. The first calibrates on the model and fires
-the two pulses on transistors at the typical corner, printing every figure (about 45 minutes on
-one core). The second passes the
-tests, which run pytest and `signoff run` whole on each configuration in signoff/.
+the two pulses on transistors at the typical corner, printing every figure (about 35 minutes on
+one core). The second passes the tests, which run pytest and `signoff run` whole on each
+configuration in signoff/.
 
 ```
 make setup demo
@@ -115,6 +115,11 @@ machine held at most 10.9 GB in use, sampled every 10 s. That is over the 30-min
 180 CPU-minute budget, and on 2 cores it would pass 120 minutes, so it stands in the pending
 list (ci_time). The calibration bench dominates: it runs its channels in turn to bound memory,
 and each whole-circuit run of about 70 ns costs about 10 CPU minutes.
+
+Two longer sweeps are make targets outside CI, and their results are recorded in section 5.
+`make stretch` runs the calibration bench on the 4.65 GHz stretch channel alone at every corner,
+and `make crossings` runs each block's short bench at the three crossings beyond the locked
+corners (fast and hot at 1.62 V, slow and hot with high R and C, fast and cold with low R and C).
 
 ## 4. Layout of the repository
 
