@@ -105,7 +105,9 @@ rload load vdrv 50
 + v(t12p) v(t13p) v(t14p) v(t15p) v(t16p) v(pulse1) v(pulse2) v(pulse3) v(pulse4) v(pulse5)
 + v(pulse6) v(pulse7) v(pulse8) i(vdd) i(vdrv) v(vbd) v(xdrv.xleg1.gate) v(xdrv.xleg2.gate)
 + v(xdrv.xleg3.gate) v(xdrv.xleg4.gate) v(xdrv.xleg5.gate) v(xdrv.xleg6.gate) v(xdrv.xleg7.gate)
-+ v(xdrv.xleg8.gate) i(vbias) v(en) v(rfout)
++ v(xdrv.xleg8.gate) i(vbias) v(en) v(rfout) v(xdrv.drains) v(xdrv.xleg1.tail) v(xdrv.xleg2.tail)
++ v(xdrv.xleg3.tail) v(xdrv.xleg4.tail) v(xdrv.xleg5.tail) v(xdrv.xleg6.tail) v(xdrv.xleg7.tail)
++ v(xdrv.xleg8.tail)
 * The largest step does not divide the stop time: in ngbehavior hsa, 1 ps steps ending exactly
 * on the stop time leave a last step of 1e-24 s and abort the run.
 .tran 1p 72n 0 0.9p
@@ -117,7 +119,9 @@ wrdata pulse.txt v(load) v(t1p) v(t2p) v(t3p) v(t4p) v(t5p) v(t6p) v(t7p) v(t8p)
 + v(t11p) v(t12p) v(t13p) v(t14p) v(t15p) v(t16p) v(pulse1) v(pulse2) v(pulse3) v(pulse4)
 + v(pulse5) v(pulse6) v(pulse7) v(pulse8) i(vdd) i(vdrv) v(vbd) v(xdrv.xleg1.gate)
 + v(xdrv.xleg2.gate) v(xdrv.xleg3.gate) v(xdrv.xleg4.gate) v(xdrv.xleg5.gate) v(xdrv.xleg6.gate)
-+ v(xdrv.xleg7.gate) v(xdrv.xleg8.gate) i(vbias) v(en) v(rfout)
++ v(xdrv.xleg7.gate) v(xdrv.xleg8.gate) i(vbias) v(en) v(rfout) v(xdrv.drains) v(xdrv.xleg1.tail)
++ v(xdrv.xleg2.tail) v(xdrv.xleg3.tail) v(xdrv.xleg4.tail) v(xdrv.xleg5.tail) v(xdrv.xleg6.tail)
++ v(xdrv.xleg7.tail) v(xdrv.xleg8.tail)
 quit
 .endc
 

@@ -28,7 +28,8 @@ STOP = 71.9e-9
 QUIET = (40e-9, 55e-9)
 
 COLUMNS = (["load"] + ["tap%dp" % k for k in range(1, 17)] + ["pulse%d" % j for j in range(1, 9)]
-           + ["i_vdd", "i_vdrv", "vbd"] + ["gate%d" % j for j in range(1, 9)] + ["i_vbias", "en", "rfout"])
+           + ["i_vdd", "i_vdrv", "vbd"] + ["gate%d" % j for j in range(1, 9)] + ["i_vbias", "en", "rfout", "drains"]
+           + ["tail%d" % j for j in range(1, 9)])
 
 
 def first(times, what, after=PERIOD):
@@ -105,8 +106,16 @@ def main():
     vbd_sampled = float(np.interp(FIRST_EN_OFF, time, vbd))
     vbd_launch = measure.mean_level(time, vbd, LAUNCH - 0.5e-9, LAUNCH)
 
-    # highest pad voltage, which the switch's drain and the pad devices must stand
+    # highest pad voltage, which only the thick-oxide cascode stands
     rfout_max = wave["rfout"].max()
+
+    # largest voltage from the switch drains to each leg's source, gate and bulk
+    drains = wave["drains"]
+    sw_vds = max(np.abs(drains - wave["tail%d" % j]).max() for j in range(1, 9))
+    sw_vdg = max(np.abs(drains - wave["gate%d" % j]).max() for j in range(1, 9))
+    sw_vdb = np.abs(drains).max()
+    sw_vgs = max(np.abs(wave["gate%d" % j] - wave["tail%d" % j]).max() for j in range(1, 9))
+    sw_drain = max(sw_vds, sw_vdg, sw_vdb)
 
     # bias cell supply current with EN high (after the branch has settled) and with EN low
     bias_on = measure.mean_level(time, -wave["i_vbias"], EN_OFF - 1e-9, EN_OFF)
@@ -137,6 +146,11 @@ def main():
     print("rise_spread_ps = %.4f" % (rise_spread * 1e12))
     print("spread_ps = %.4f" % (spread * 1e12))
     print("rfout_max_mv = %.1f" % (rfout_max * 1e3))
+    print("sw_vds_max_mv = %.1f" % (sw_vds * 1e3))
+    print("sw_vdg_max_mv = %.1f" % (sw_vdg * 1e3))
+    print("sw_vdb_max_mv = %.1f" % (sw_vdb * 1e3))
+    print("sw_vgs_max_mv = %.1f" % (sw_vgs * 1e3))
+    print("sw_drain_max_mv = %.1f" % (sw_drain * 1e3))
 
 
 if __name__ == "__main__":

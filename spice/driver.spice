@@ -8,7 +8,7 @@
 * Multi-finger devices put their drains inside: with nf fingers of width wf, the drain has
 * nf/2 stripes and the source nf/2+1, each 0.29 um long.
 
-.subckt driver_leg IN VBD RFOUT VDRV VSS
+.subckt driver_leg IN VBD DRAINS VDRV VSS
 
 * pulse shaper
 * The leg conducts only while a fast and a slow copy of IN are both high. The slow copy's
@@ -49,9 +49,10 @@ xna3  gate   drv2   VSS    VSS    sky130_fd_pr__nfet_01v8     w=6     l=0.15  nf
 
 * switch and sink
 * The switch is a low-threshold device: the short gate pulse at 1.62 V and -20 C must still lift
-* it well clear of the sink, and a wider standard device would load the pad with its drain.
-xsw   RFOUT  gate   tail   VSS    sky130_fd_pr__nfet_01v8_lvt w=32    l=0.15  nf=8  ad=4.64   as=5.8    pd=34.32 ps=42.9   $ low threshold, light drain on the pad
-xcs   tail   VBD    VSS    VSS    sky130_fd_pr__nfet_01v8     w=64    l=0.15  nf=16 ad=9.28   as=10.44  pd=68.64 ps=77.22  $ about 10 mA at 1.18 V on VBD
+* it well clear of the sink. Below the cascode the sink runs in triode with a few hundred mV
+* across it, so it is twice the width that 10 mA would need in saturation.
+xsw   DRAINS gate   tail   VSS    sky130_fd_pr__nfet_01v8_lvt w=32    l=0.15  nf=8  ad=4.64   as=5.8    pd=34.32 ps=42.9   $ low threshold, light load on the pre-driver
+xcs   tail   VBD    VSS    VSS    sky130_fd_pr__nfet_01v8     w=128   l=0.15  nf=32 ad=18.56  as=19.14  pd=137.28 ps=141.57 $ triode under the cascode, keeps 300 mV at 1.62 V and 85 C
 
 .ends driver_leg
 
@@ -60,14 +61,21 @@ xcs   tail   VBD    VSS    VSS    sky130_fd_pr__nfet_01v8     w=64    l=0.15  nf
 * ------------------------------------------------------------------------------
 .subckt driver PULSE1 PULSE2 PULSE3 PULSE4 PULSE5 PULSE6 PULSE7 PULSE8 VBD RFOUT VDRV VSS
 
+* pad cascode
+* The pad fixture rings RFOUT above VDRV after every pulse, beyond what a 1.8 V drain may stand.
+* A thick-oxide cascode with its gate on VDRV takes that swing and holds the switch drains
+* below VDRV less its threshold. The legs never overlap, so one cascode serves all eight.
+xcas  RFOUT  VDRV   DRAINS VSS    sky130_fd_pr__nfet_g5v0d10v5 w=384  l=0.5   nf=64 ad=55.68  as=57.42  pd=402.56 ps=415.14 $ wide, so its VGS at 10 mA leaves the legs their headroom at 1.62 V
+
+* legs
 * The pulses never overlap, so one leg at a time pulls RFOUT down.
-xleg1 PULSE1 VBD RFOUT VDRV VSS driver_leg
-xleg2 PULSE2 VBD RFOUT VDRV VSS driver_leg
-xleg3 PULSE3 VBD RFOUT VDRV VSS driver_leg
-xleg4 PULSE4 VBD RFOUT VDRV VSS driver_leg
-xleg5 PULSE5 VBD RFOUT VDRV VSS driver_leg
-xleg6 PULSE6 VBD RFOUT VDRV VSS driver_leg
-xleg7 PULSE7 VBD RFOUT VDRV VSS driver_leg
-xleg8 PULSE8 VBD RFOUT VDRV VSS driver_leg
+xleg1 PULSE1 VBD DRAINS VDRV VSS driver_leg
+xleg2 PULSE2 VBD DRAINS VDRV VSS driver_leg
+xleg3 PULSE3 VBD DRAINS VDRV VSS driver_leg
+xleg4 PULSE4 VBD DRAINS VDRV VSS driver_leg
+xleg5 PULSE5 VBD DRAINS VDRV VSS driver_leg
+xleg6 PULSE6 VBD DRAINS VDRV VSS driver_leg
+xleg7 PULSE7 VBD DRAINS VDRV VSS driver_leg
+xleg8 PULSE8 VBD DRAINS VDRV VSS driver_leg
 
 .ends driver
