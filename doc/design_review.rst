@@ -180,8 +180,9 @@ test or run that covers it. Figures come from the runs named in the design failu
    * - F4
      - RFOUT can rise above VDRV through the underdamped pad fixture.
      - Device rating
-     - Not checked yet.
-     - Project row on the largest driver drain voltage (pending).
+     - Fixed. A shared thick-oxide cascode on RFOUT holds the 1.8 V switch drains at 1216 to
+       1499 mV over the five corners (design failure note 29).
+     - rfout_rating row of the pulse bench.
    * - F5
      - Whole-circuit runs started from a shunted operating point, and off-bit plates creep.
      - Figures depend on the fallback

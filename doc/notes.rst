@@ -360,11 +360,17 @@ Symptom
    ff_hot, against the pulse_vbd_spread row's 0.3 ps (pulse bench, 2026-12-21).
 
 Cause
-   Not isolated. It appears with an ideal VBD source as well (0.23 ps at tt), so it is not the
-   held rail. Leg 1 is the only one that fires into a quiet pad.
+   Leg 1 fires while its switch drain sits at its rest level, and legs 2 to 8 fire with it
+   pulled down by the burst. It appears with an ideal VBD source as well (0.23 ps at tt), so
+   it is not the held rail. With the pad cascode of note 29 the shared switch drains rest
+   about 0.36 V above their level in the burst (1.00 against 0.645 V at ss_hot_low), and leg
+   1's gate pulse ends about 0.9 ps early.
 
 Fix
-   None yet. The row is pending.
+   None yet. With the cascode the spread is 0.17 ps at tt and the fast corners and 0.355 to
+   0.357 ps at ss_cold and ss_hot_low (pulse bench, 2026-12-21). A bleed that held the drains
+   at their burst level would have to run through the idle time, about 20 pJ a pulse by
+   estimate, and a trim of leg 1's shaper would depend on the corner. The row is pending.
 
 23. Mismatch: ring lap 1% longer than the tap interval
 ======================================================
@@ -501,3 +507,26 @@ Fix
    forced low and a minimum pfet per plate ties it to its own output, so that every plate
    starts each burst or ring at its node's level. It adds a port to the stage and the array
    and waits for a review of that change.
+
+29. Pad driver: RFOUT above the device rating
+=============================================
+
+Symptom
+   At ff_cold_high (VDRV 1.98 V) RFOUT, and with it the drain of every leg's 1.8 V switch,
+   reached 2129.5 mV through the pad fixture (pulse bench, 2026-12-21).
+
+Cause
+   The pad fixture is underdamped and rings RFOUT above VDRV after each pulse. With the bond
+   wire and pad taken out of a scratch copy RFOUT still peaked at 2006 mV, so about 123 mV of
+   the 149.5 mV overshoot is the fixture and about 26 mV the switch's own gate-drain coupling
+   at turn-off.
+
+Fix
+   A shared thick-oxide cascode (384/0.5) with its gate on VDRV sits between RFOUT and the
+   eight switch drains, and the sink is twice as wide, because it runs in triode below the
+   cascode. The switches now see at most 1216 to 1499 mV over the five corners, and the
+   swing at ss_hot_low is 383 mV. A 192/0.5 cascode left 276 mV there, and a cascode with its
+   bulk on its source 313 mV. The row rfout_rating holds the largest voltage from the switch
+   drains to any switch terminal. Pre-driver nodes still ring past the rails by up to 0.43 V
+   on fast edges, as CMOS logic at 1.98 V does, and no row holds them.
+
