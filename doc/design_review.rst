@@ -160,9 +160,11 @@ test or run that covers it. Figures come from the runs named in the design failu
      - The line's rails move with the ring's own activity, so the ring period ramps while it is
        measured.
      - Breaks ring and cal rows
-     - Not fixed yet. The calibration bench prints the ring drift per period and the split of the
-       ring error into line timing and shaping.
-     - Ring drift and split figures of the cal bench; ring rows (pending).
+     - Not fixed yet. Split with ideal rail sources (design failure note 26): VBN rose 7.5 mV
+       while a launch wave ran and sat 4.9 mV low in ring mode, worth about 1% of t_d. The
+       calibration bench prints the ring drift, the split of the ring error into line timing
+       and shaping, and the rails in ring mode and ahead of the pulse.
+     - Ring drift, split and rail figures of the cal bench; ring rows (pending).
    * - F2
      - The control bench drove R's enables into 20 fF, so R could still drive N0 when the pass gate
        opened.
@@ -190,7 +192,9 @@ test or run that covers it. Figures come from the runs named in the design failu
        the same circuit and shunt, and a second probe skips Newton's first attempt where that
        ends in NaN. Where Newton does not converge, the run holds the probe's state as initial
        conditions and the bench says so. A ring that still drifts more than 100 ppm a period
-       has its ring error refused. The plates still have no defined DC level.
+       has its ring error refused. The plates still have no defined DC level: four attempts
+       inside the bank missed (design failure note 28), and a hold line into every stage is
+       proposed.
      - Calibration bench (ring drift figure and refusal); plate DC level (pending).
    * - F6
      - Role names and plan citations in project files.
@@ -255,8 +259,8 @@ test or run that covers it. Figures come from the runs named in the design failu
    * - F16
      - Tap-path and bank mismatch are not modelled.
      - Ring-against-pulse tail
-     - Partly fixed. The mismatch bench holds the array with its tap buffers and the combiner
-       inputs. Bank bits 4 to 6 are still m copies.
+     - Fixed in the netlist. The mismatch bench holds the array with its tap buffers and the
+       combiner inputs, and bank bits 4 to 6 are separate squares with their own mismatch.
      - ring_pulse_samples row (pending).
    * - D1
      - The CPU table could not close.
