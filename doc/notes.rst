@@ -530,3 +530,33 @@ Fix
    drains to any switch terminal. Pre-driver nodes still ring past the rails by up to 0.43 V
    on fast edges, as CMOS logic at 1.98 V does, and no row holds them.
 
+
+30. Array: the pulse and the ring see different first and last hops
+===================================================================
+
+Symptom
+   With the rails held by ideal sources at tt (CH=1, RANGE 1, differential crossings), the
+   reset wave's hops against a settled ring lap of the same polarity read: T1 18 to 21%
+   short, T2 5 to 5.5% long, T3 1.5% short, and T16 8.7 to 12.7% short at codes 0, 64 and
+   127 (142.5 against 156.1 ps at code 127). Over the tap interval N2 to N17 that is -3000 to
+   -4200 ppm (scratch decks of the array with its mux, combiner and bias cell, 2026-12-21).
+
+Cause
+   In pulse mode R is disabled through its enables, so its input devices have floating
+   sources and load N17 less than a running R does. The pulse enters N0 from D through a
+   transmission gate, about 74 ps from a stage output at tt, onto a node that carries R's
+   bank, while in the ring R drives N0 directly.
+
+Fix
+   Open after three attempts on copies of the array:
+
+   * R always running, reaching N0 through its own transmission gates like D's: T3 to T16
+     within 250 ppm at code 127, but the gate in the loop lengthens the ring lap by 3.4 to
+     4.4%, and not as a fixed fraction of a hop across codes.
+   * A switched MIM load of six squares a side on N17 in pulse mode: the last hop within 0.8
+     to 2%, because the two wave polarities differ by 1.5 to 4.6 ps and one capacitor cannot
+     match both. In ring mode it leaves about 2 fF on N17, beyond the 1 fF per-hop budget.
+   * Switched MOS copies of R's input devices on N17: almost no change.
+
+   A clean fix needs a return-stage disable that keeps its input devices biased, or a pulse
+   entry that drives N0 as R does, and waits for a review of that change.
