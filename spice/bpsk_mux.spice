@@ -8,7 +8,8 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} p
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends mux_inv
 
-* Transmission gate between the branch and N0; from a stage output it adds about 74 ps at tt (note 30).
+* Transmission gate from a branch into N0. It adds about 74 ps from a stage output at tt
+* (design failure note 30).
 .subckt mux_tg A Y G GB VDD VSS
 xn A G Y VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp A GB Y VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
