@@ -31,7 +31,7 @@ SETTLED_OPTIONS = "itl1=500"
 MAX_STEP = "5p"
 
 # Time the flush may take before the return stage takes over, by process corner.
-FLUSH_ALLOWANCE = {"ss": 21e-9, "tt": 14e-9, "ff": 16e-9}
+FLUSH_ALLOWANCE = {"ss": 22.5e-9, "tt": 17e-9, "ff": 19.5e-9}
 
 # Loading runs: ring mode at both ends of the bank, on the 4.05 GHz channel at the second range,
 # once a corner. The ring closes once the entering wave has passed 20 hops, and one period of

@@ -70,10 +70,11 @@ xen2 LAUNCH busy en_b VDD VSS ctrl_nor2
 xen3 en_a en_b EN VDD VSS ctrl_nand2
 
 * ------------------------------------------------------------------ ring entry flush
-* CAL charges the RC through about 75 kohm of high-resistance poly into 0.2 pF, so the line is
-* flushed through the mux for about 10 ns before the return stage takes over. The node is
-* discharged at once when CAL falls, so pulse mode returns within a few gate delays.
-xrflush cal_i rc VSS sky130_fd_pr__res_high_po w=0.35 l=80
+* CAL charges the RC through about 90 kohm of high-resistance poly into 0.2 pF, so the line is
+* flushed through the mux for at least 10 ns before the return stage takes over, fast and cold
+* with low R and C included. The node is discharged at once when CAL falls, so pulse mode
+* returns within a few gate delays.
+xrflush cal_i rc VSS sky130_fd_pr__res_high_po w=0.35 l=96
 xcflush rc VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xdis rc cal_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrm1 rc rm_b VDD VSS ctrl_inv
