@@ -50,6 +50,9 @@ RING_MEASURED = 4
 WAVES = ["load", "trig", "tap0p", "ring_oe", "i_vdd", "i_vdrv", "tap1p", "tap1n", "tap16p", "tap16n",
          "vbn", "vbp", "plate"]
 RAIL_WINDOW = 1e-9
+# Each rail may sit this far from its pulse-mode level in ring mode, the bias rows' 50 uV, which
+# with ideal rails at tt is worth at most 255 ppm of t_d for both together.
+RAIL_BUDGET_UV = 50
 
 # Hops of one lap of the ring, so a ring period is 2 * RING_HOPS stage delays and the pulse's
 # centre frequency is estimated as RING_HOPS over the period. TAP_HOPS lie between T1 and T16.
@@ -446,10 +449,18 @@ def figures(env, label, centre, pick, runs):
         out[f"line_{label}_ppm"] = (period / (2 * RING_HOPS) / tap_delay - 1) * 1e6
         out[f"shaping_{label}_ppm"] = (2 * tap_delay * fc - 1) * 1e6
 
-        # A ring that has not settled is not the circuit's, so its error is refused.
+        # A ring that has not settled, or whose rails sit away from those of pulse mode, is not
+        # the state the pulse is fired from, so its error is refused.
         if abs(drift) > SETTLED_DRIFT_PPM:
             raise BenchError(f"the ring still drifts {drift:.0f} ppm a period, so its error of "
                              f"{error:.0f} ppm against the pulse is refused")
+        for rail in ("vbn", "vbp"):
+            if f"{rail}_ring_{label}_mv" not in out:
+                raise BenchError(f"{rail} was not measured, so the ring error is refused")
+            moved = abs(out[f"{rail}_ring_{label}_mv"] - out[f"{rail}_pulse_{label}_mv"]) * 1e3
+            if moved > RAIL_BUDGET_UV:
+                raise BenchError(f"{rail.upper()} sits {moved:.0f} uV from its pulse-mode level in "
+                                 f"ring mode, so the ring error of {error:.0f} ppm is refused")
         out[f"ring_{label}_err_ppm"] = error
 
     # Rails over the second half of ring mode and just ahead of the first pulse, and the plate
@@ -471,10 +482,10 @@ def figures(env, label, centre, pick, runs):
             (first + ENERGY_IDLE, second - ENERGY_LEAD))
 
     group("pulse", pulse)
+    group("rails", rails)
     if f"fc_{label}_mhz" in out:
         group("bpsk", bpsk)
         group("ring", ring)
-    group("rails", rails)
     group("energy", energy)
     return out, misses
 
