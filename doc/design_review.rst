@@ -347,3 +347,74 @@ it. The reviewer's numbers are first-principles estimates.
        line and shaping figures split the offset.
      - model rows; line and shaping figures of the cal bench.
 
+
+5. Review of the proposed line repairs
+======================================
+
+Three repairs for the ring-against-pulse error were written up as a changed plan and given to a
+reviewer with the specification alone (G1 to G8): a hold line that ties every plate to its
+own output while the line is idle (design failure note 28), a return stage kept biased in pulse
+mode behind switches into N0 (note 30), and a regulator on each line rail (note 26). None of
+them is in the product. The table below gives each finding and where it stands. The reviewer's
+numbers are first-principles estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A series switch on R's output sits in every ring lap and in no tap interval, and its
+       resistance times the N0 capacitance does not scale with the starving current.
+     - Breaks ring and cal rows
+     - The return stage stays as it is. A transmission gate in the loop lengthened the lap by
+       3.4 to 4.4% on a copy (note 30).
+     - Ring rows at every corner.
+   * - G2
+     - The regulators leave the launch wave's own kick, about 0.2% of t_d at tt, which alone
+       uses the ring row's 2000 ppm.
+     - Breaks ring rows
+     - Open. More decoupling sized from the kick charge, or a stage that draws no net charge
+       from the rails on an edge.
+     - Ring rows; rail figures of the cal bench.
+   * - G3
+     - A hold pfet cannot pull a plate under a node that rests low below its threshold, so
+       half the plates keep charge.
+     - Breaks ring rows
+     - Open. The reviewer suggests a transmission gate from each off plate to its own node,
+       driven by the bit; a follower of that kind added 1.5 to 2 fF per off bit on a copy and
+       broke monotonicity (note 28).
+     - Pulse after idle against the ring, both polarities, with plates probed.
+   * - G4
+     - Plates reset only at ring entry drift by leakage over a count of about 140 us.
+     - Breaks ring rows at hot corners
+     - Open. A long ring at the fast hot corner with the lap period logged against time.
+     - Not built.
+   * - G5
+     - N0 would carry three switch pairs and every other hop one dummy.
+     - Breaks ring and cal rows
+     - Open, with G1.
+     - Extracted N0 against a tap node.
+   * - G6
+     - Releasing a hold dumps on-bit charge onto high nodes, up to about 40% of VDD at code 127,
+       which can start a false edge.
+     - Spurious output or a harmonic ring
+     - Open. Release at code 127 with no launch must leave the combiner quiet and one
+       wavefront in the ring.
+     - Not built.
+   * - G7
+     - Rail recovery after a kick depends on the pulse spacing, so the centre frequency could
+       wander with the data.
+     - Calibrated-frequency row
+     - Open.
+     - A run with uneven pulse spacing, centroid of each pulse.
+   * - G8
+     - The regulators' 88 uA is never gated, stability is shown only at the supply and
+       temperature ends, and a minimum-length pair's offset shifts the stage.
+     - Energy, stability, bank range
+     - Open, with F15.
+     - Energy rows; loop-gain and step runs at every corner; mismatch of the chosen code.
