@@ -58,7 +58,7 @@ RAIL_BUDGET_UV = 50
 # centre frequency is estimated as RING_HOPS over the period. TAP_HOPS lie between T1 and T16.
 RING_HOPS = 18
 TAP_HOPS = 15
-RING_PERIODS = 5
+RING_PERIODS = 5.5
 SETTLED_DRIFT_PPM = 100
 
 # Whole-circuit timeline. TRIG is low for TRIG_LOW ahead of each pulse, because N0 takes about
@@ -466,7 +466,7 @@ def figures(env, label, centre, pick, runs):
     # Rails over the second half of ring mode and just ahead of the first pulse, and the plate
     # of bit 3 of T8 on its P side, off at most codes, in both runs
     def rails():
-        end = ring_times["cal_off"]
+        end = ring_time_axis[-1] - EDGE
         start = 0.5 * (ring_times["oe_latest"] + end)
         for rail in ("vbn", "vbp", "plate"):
             ring_level = measure.mean_level(ring_time_axis, ring_columns[rail], start, end)
