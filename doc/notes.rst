@@ -570,3 +570,21 @@ Fix
 
    A clean fix needs a return-stage disable that keeps its input devices biased, or a pulse
    entry that drives N0 as R does, and waits for a review of that change.
+
+31. Control: flush short fast and cold with low R and C
+=======================================================
+
+Symptom
+   At the crossing beyond the locked corners that is fast and cold with low R and C (ff,
+   1.98 V, -20 C), the line was flushed for 9.12 ns before the return stage took over,
+   against at least 10 ns (`make crossings`, control bench, 2026-12-21). At ff_hot the margin
+   was 0.16 ns.
+
+Cause
+   The flush is timed by about 75 kohm of high-resistance poly into 0.2 pF, and low R and low
+   C take both down together.
+
+Fix
+   The poly is 20% longer (l = 96). The control bench reads 10.73 ns at that crossing and
+   11.97 to 20.38 ns at the five corners, with every handover row still met, and the
+   calibration bench allows 17, 22.5 and 19.5 ns for the flush at tt, ss and ff.

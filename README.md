@@ -116,12 +116,50 @@ machine held at most 10.9 GB in use, sampled every 10 s. That is over the 30-min
 list (ci_time). The calibration bench dominates: it runs its channels in turn to bound memory,
 and each whole-circuit run of about 70 ns costs about 10 CPU minutes.
 
-Two longer sweeps are make targets outside CI, and their results are recorded in section 5.
+Two longer sweeps are make targets outside CI, and their results are recorded in section 4.
 `make stretch` runs the calibration bench on the 4.65 GHz stretch channel alone at every corner,
 and `make crossings` runs each block's short bench at the three crossings beyond the locked
 corners (fast and hot at 1.62 V, slow and hot with high R and C, fast and cold with low R and C).
 
-## 4. Layout of the repository
+## 4. Longer sweeps
+
+The 4.65 GHz stretch channel was run at every corner by `make stretch` with STRETCH_CHANNELS set
+to all three channels, on commit 7ef58e4 (2026-12-21), one corner per clone. That commit
+predates the longer flush RC and the refusal of a ring whose rails sit away from pulse mode, and
+the 3.45 and 4.05 GHz figures of the same runs served as the preview of the run of record. The
+table below gives the 4.65 GHz figures. The stretch row gates nothing, and its limit is 6000 ppm.
+At ss_cold and ss_hot_low the search ended at RANGE 3, code 0 with STATUS 3 (target out of reach).
+
+| Figure | tt | ss_cold | ff_hot | ss_hot_low | ff_cold_high |
+|---|---|---|---|---|---|
+| RANGE, CODE, STATUS | 3, 43, 0 | 3, 0, 3 | 3, 67, 0 | 3, 0, 3 | 1, 70, 0 |
+| Centroid (MHz) | 4764 | 4682 | 4799 | 4658 | 4789 |
+| Calibrated error (ppm) | 24450 | 6883 | 31970 | 1727 | 29840 |
+| Model against transistors (ppm) | 22730 | 21110 | 31120 | 21310 | 29190 |
+| Ring against pulse (ppm) | refused, drift 109 ppm | 11250 | refused, drift 217 ppm | 13560 | 20050 |
+| Line, ring stage delay against the tap interval (ppm) | 19460 | 14670 | 23700 | 16720 | 23020 |
+| Shaping, centroid against the tap interval (ppm) | -3534 | -3248 | -2457 | -2921 | -2502 |
+| BPSK error against half an RF cycle (%) | 2.31 | 5.20 | 2.62 | 2.42 | 1.19 |
+| -10 dB bandwidth (MHz) | 878 | 857 | 890 | 851 | 895 |
+| Peak-to-peak at the load (mV) | 626 | 480 | 704 | 414 | 820 |
+| RF cycles | 8 | 8 | 8 | 8 | 8 |
+| Energy per pulse (pJ) | 62.1 | 48.9 | 84.5 | 49.0 | 76.2 |
+
+`make crossings` ran on the same commit. Every row of the stage, bias, control, prescaler,
+pulse and BPSK benches held at the three crossings except these:
+
+| Crossing | Row | Figure | Limit |
+|---|---|---|---|
+| Fast and cold with low R and C (ff, 1.98 V, -20 C) | flush_time | 9.12 ns | at least 10 ns |
+| Fast and hot at 1.62 V | pulse_vbd_spread | 0.407 ps | at most 0.3 ps |
+| Slow and hot with high R and C (ss, 1.62 V, 85 C) | pulse_vbd_spread | 0.355 ps | at most 0.3 ps |
+
+The flush RC was then made 20% longer, and the control bench read 10.73 ns at that crossing and
+11.97 to 20.38 ns at the five corners (`signoff sim` of the control bench, 2026-12-21). The
+pulse_vbd_spread row is pending at the locked corners for the same cause (design failure note
+22).
+
+## 5. Layout of the repository
 
 | Folder | Contents |
 |---|---|
