@@ -249,7 +249,10 @@ test or run that covers it. Figures come from the runs named in the design failu
    * - F14
      - CI does not fit a smaller machine.
      - Blocks landing
-     - Not fixed yet. The calibration bench runs its channels in turn to bound memory.
+     - Not fixed yet. The calibration bench runs its channels in turn to bound memory, the
+       BPSK bench is a block bench, the stretch channel runs outside CI, and the pulse bench
+       saves only what it writes. The run of record took 47 minutes and 305 CPU-minutes with
+       at most 11.3 GB in use.
      - Run of record in the README.
    * - F15
      - The line bias is never gated.
@@ -265,7 +268,9 @@ test or run that covers it. Figures come from the runs named in the design failu
    * - D1
      - The CPU table could not close.
      - Blocks landing
-     - Not fixed yet.
+     - Not fixed yet. The fault now reruns a block bench, and the loading comes from array runs
+       rather than whole-circuit ones, but each channel still needs a ring run and a pulse run
+       of the whole circuit at every corner.
      - Run of record in the README.
    * - D2
      - A one-code loading fit fails on the extracted array.

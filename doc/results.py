@@ -63,8 +63,10 @@ def main(config, *folders):
             found.setdefault(row, {}).update(by_corner)
     print("| Row | Limit | " + " | ".join(CORNERS) + " |")
     print("|---|---|" + "---|" * len(CORNERS))
+    # A row with no figure at any corner was refused, not measured or has no bench yet.
     for name, (about, limit, worst) in rows.items():
         if name not in found:
+            print(f"| {about} | {limit} | " + " | ".join(["none"] * len(CORNERS)) + " |")
             continue
         cells = [f"{worst(found[name][c]):.4g}" if c in found[name] else "-" for c in CORNERS]
         print(f"| {about} | {limit} | " + " | ".join(cells) + " |")

@@ -36,61 +36,77 @@ ring through one return stage and counting the ring through a TSPC divide-by-32 
 ## 2. Results
 
 The table below gives the worst figure of each row at each corner in the run of record,
-`.ci/run` on a clean clone (commit aebbb8e, 2026-12-21). doc/results.py made it from that run's
+`.ci/run` on a clean clone (commit c435ed4, 2026-12-21). doc/results.py made it from that run's
 spec/values.csv. Every figure comes from the schematic: transistors with junction areas and
 estimated wire loads. The array is not drawn yet, so no figure comes from an extracted layout,
-and the calibrated rows use the code that the search chose on the real-number line model. A
-dash marks a corner where the row is not held: the mismatch rows, energy, the typical function
-row and the logic rows are held at tt alone. The 4.65 GHz stretch row gates nothing and is left
-out. CI runs that channel at tt alone, and `make stretch` runs it at every corner.
+and the calibrated rows use the code that the search chose on the real-number line model, fitted
+to ring mode of the line in place. A dash marks a corner where the row is not held: the mismatch
+rows, energy, the typical function row and the logic rows are held at tt alone. "none" marks a
+row with no figure: the ring rows were refused at every corner (below), the flow rows have no
+bench yet, and the 4.65 GHz stretch row runs outside CI (section 4).
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | ff_cold_high |
 |---|---|---|---|---|---|---|
-| One lap of all 18 hops against the same wave's tap interval T1 to T16, every sample (R4) | at most 2000 ppm | 2.418e+04 | - | - | - | - |
+| One lap of all 18 hops against the same wave's tap interval T1 to T16, every sample (R4) | at most 2000 ppm | 1.667e+04 | - | - | - | - |
 | Bank span f(code 0)/f(code 127) at CH=1, RANGE=1 | at least 1.25 | 1.403 | 1.555 | 1.271 | 1.272 | 1.587 |
 | Least bank step, bit 0 alone, in percent of f at code 0 | at most 0.3 % | 0.1155 | 0.1746 | 0.06959 | 0.06337 | 0.2066 |
 | Smallest carry step of f(code) at 7-8, 15-16, 31-32 and 63-64 | at least 0.2 LSB | 4.845 | 3.764 | 5.945 | 7.752 | 3.264 |
-| VBN at the last pulse launch against its ring-mode value | at most 50 uV | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| VBP at the last pulse launch against its ring-mode value | at most 50 uV | 0 | 0 | 0 | 0 | 1 |
+| VBN at the last pulse launch against its ring-mode value | at most 50 uV | 0.1 | 0.1 | 0.1 | 0.1 | 1.7 |
+| VBP at the last pulse launch against its ring-mode value | at most 50 uV | 0 | 0 | 0 | 0 | 0.9 |
 | Prescaler output period over input period, ring at 150 and 300 MHz | at least 31.97 at most 32.03 | 32 | 32 | 32 | 32 | 32 |
-| Burst -10 dB bandwidth at the load, combiner and driver on 4.05 GHz tap edges | at least 500 MHz | 749.9 | 750.1 | 750.8 | 749.3 | 750.5 |
-| Burst peak-to-peak at the load through the pad fixture, 4.05 GHz tap edges | at least 300 mV | 604.2 | 513.7 | 599.2 | 485 | 639.6 |
+| Burst -10 dB bandwidth at the load, combiner and driver on 4.05 GHz tap edges | at least 500 MHz | 754.3 | 762.4 | 758.7 | 759.8 | 756.8 |
+| Burst peak-to-peak at the load through the pad fixture, 4.05 GHz tap edges | at least 300 mV | 605.6 | 403.1 | 662.1 | 383.1 | 755 |
 | Current pulses at the load over the launch and reset waves | exactly 8 | 8 | 8 | 8 | 8 | 8 |
-| Largest difference of tap-to-PULSEj delays, rising and falling edges apart | at most 0.3 ps | 0.0112 | 0.0006 | 0.0113 | 0.0006 | 0.0081 |
-| Spread of tap-pair-to-switch-gate delays (pulse middles) over the eight legs on the held VBD, 300 ppm of f_c at 4.05 GHz | at most 0.3 ps | 0.3375 | 0.061 | 0.3952 | 0.0664 | 0.293 |
-| Ring entry: line flushed through the mux before the return stage takes over | at least 10 ns | 13 | 17.5 | 10.16 | 11.58 | 15.18 |
-| Ring entry: pass gate off before the return stage drives N0 | at least 50 ps | 151.5 | 251.3 | 114.7 | 205.6 | 120.4 |
-| Ring exit: return stage off before the pass gate drives N0 | at least 50 ps | 654.5 | 1119 | 515.6 | 1014 | 412.7 |
+| Largest difference of tap-to-PULSEj delays, rising and falling edges apart | at most 0.3 ps | 0.0071 | 0.0005 | 0.0081 | 0.0003 | 0.0062 |
+| Spread of tap-pair-to-switch-gate delays (pulse middles) over the eight legs on the held VBD, 300 ppm of f_c at 4.05 GHz | at most 0.3 ps | 0.1659 | 0.3551 | 0.1765 | 0.3566 | 0.165 |
+| Largest voltage from the switch drains to the source, gate or bulk of any leg's switch, pad fixture ringing included; 1.8 V devices stand at most the 1.98 V supply end | at most 1980 mV | 1412 | 1216 | 1499 | 1251 | 1443 |
+| Ring entry: line flushed through the mux before the return stage takes over | at least 10 ns | 15.29 | 20.38 | 11.97 | 13.47 | 17.97 |
+| Ring entry: pass gate off before the return stage drives N0 | at least 50 ps | 147.7 | 246.3 | 110.5 | 202.1 | 116.6 |
+| Ring exit: return stage off before the pass gate drives N0 | at least 50 ps | 544.3 | 935 | 451.1 | 913.4 | 308 |
 | Bias window held through a 30 ns TRIG until the reset wave has left the line | at least 90 % | 98.44 | 98.58 | 98.49 | 98.74 | 98.17 |
-| Inserted BPSK delay against the mean tap interval, one pulse each way | at most 5 % | 6.061 | 15.88 | 0.7937 | 13.86 | 4.415 |
-| N0 swing while BPSK toggles with TRIG low (R10) | at most 100 mV | 19.94 | 41.7 | 19.97 | 29.71 | 22.57 |
-| Last tap swing while BPSK toggles with TRIG low (R10) | at most 100 mV | 0.0002375 | 0.0001292 | 0.0003601 | 0.000197 | 0.0003698 |
-| Calibrated centre frequency error, 3.45 GHz (extracted array, code from the model) | at most 6000 ppm | 630.1 | 6140 | 527 | 1001 | 7202 |
-| Calibrated centre frequency error, 4.05 GHz (extracted array, code from the model) | at most 6000 ppm | 3401 | 1775 | 281.7 | 2739 | 6218 |
-| Ring-mode estimate against pulse centre frequency, 3.45 GHz (extracted array) | at most 2000 ppm | 1.274e+04 | 8330 | 1.763e+04 | 8353 | 1.923e+04 |
-| Ring-mode estimate against pulse centre frequency, 4.05 GHz (extracted array) | at most 2000 ppm | 1.293e+04 | 8029 | 1.846e+04 | 8121 | 1.986e+04 |
-| Stage-delay mismatch sigma over nominal at 4.05 GHz, before trim (extracted array) | at most 0.02 | 0.01856 | - | - | - | - |
-| DB-BPSK delay error against half an RF cycle, 3.45 GHz | at most 5 % | 2.175 | 4.471 | 10.85 | 13 | 3.465 |
-| DB-BPSK delay error against half an RF cycle, 4.05 GHz | at most 5 % | 2.635 | 5.306 | 5.864 | 5.217 | 2.089 |
-| Pulse -10 dB bandwidth, 3.45 GHz | at least 500 MHz | 638.8 | 640 | 640 | 637.8 | 635.9 |
-| Pulse -10 dB bandwidth, 4.05 GHz | at least 500 MHz | 752.8 | 747.1 | 751 | 752.3 | 747.2 |
-| Output peak-to-peak into 50 ohm, 3.45 GHz | at least 300 mV | 592 | 544.6 | 584.8 | 478.9 | 626.8 |
-| Output peak-to-peak into 50 ohm, 4.05 GHz | at least 300 mV | 595.2 | 540 | 587.3 | 475.5 | 630.1 |
-| Energy per pulse at 16.7 MHz PRF, all blocks, 3.45 GHz | at most 100 pJ | 67.41 | - | - | - | - |
-| Energy per pulse at 16.7 MHz PRF, all blocks, 4.05 GHz | at most 100 pJ | 62.56 | - | - | - | - |
+| Inserted BPSK delay against the mean tap interval, one pulse each way | at most 5 % | 2.171 | 3.023 | 2.783 | 3.379 | 2.495 |
+| N0 swing while BPSK toggles with TRIG low (R10) | at most 100 mV | 19.77 | 27.89 | 19.54 | 20.54 | 22.54 |
+| Last tap swing while BPSK toggles with TRIG low (R10) | at most 100 mV | 0.0002417 | 0.0001306 | 0.0003677 | 0.0001891 | 0.0002627 |
+| STATUS of the search on the model at the end of calibration, 3.45 GHz | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| STATUS of the search on the model at the end of calibration, 4.05 GHz | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| Calibrated centre frequency error, 3.45 GHz (extracted array, code from the model) | at most 6000 ppm | 1.608e+04 | 1.209e+04 | 1.374e+04 | 1.146e+04 | 1.228e+04 |
+| Calibrated centre frequency error, 4.05 GHz (extracted array, code from the model) | at most 6000 ppm | 1.985e+04 | 1.741e+04 | 2.181e+04 | 1.645e+04 | 1.757e+04 |
+| Calibrated centre frequency error, 4.65 GHz (extracted array, code from the model) | at most 6000 ppm | none | none | none | none | none |
+| Ring-mode estimate against pulse centre frequency, 3.45 GHz (extracted array) | at most 2000 ppm | none | none | none | none | none |
+| Ring-mode estimate against pulse centre frequency, 4.05 GHz (extracted array) | at most 2000 ppm | none | none | none | none | none |
+| Stage-delay mismatch sigma over nominal at 4.05 GHz, before trim (extracted array) | at most 0.02 | 0.01727 | - | - | - | - |
+| DB-BPSK delay error against half an RF cycle, 3.45 GHz | at most 5 % | 0.7438 | 0.2179 | 1.965 | 1.375 | 2.851 |
+| DB-BPSK delay error against half an RF cycle, 4.05 GHz | at most 5 % | 1.387 | 3.619 | 2.113 | 2.046 | 0.9576 |
+| Pulse -10 dB bandwidth, 3.45 GHz | at least 500 MHz | 644.6 | 645.5 | 647.3 | 630.2 | 634.7 |
+| Pulse -10 dB bandwidth, 4.05 GHz | at least 500 MHz | 760.2 | 750.1 | 766.4 | 746.2 | 768.2 |
+| Output peak-to-peak into 50 ohm, 3.45 GHz | at least 300 mV | 618.4 | 470.4 | 716.5 | 404.6 | 827 |
+| Output peak-to-peak into 50 ohm, 4.05 GHz | at least 300 mV | 620.1 | 472 | 721.2 | 407.6 | 833.7 |
+| Energy per pulse at 16.7 MHz PRF, all blocks, 3.45 GHz | at most 100 pJ | 72.71 | - | - | - | - |
+| Energy per pulse at 16.7 MHz PRF, all blocks, 4.05 GHz | at most 100 pJ | 67.18 | - | - | - | - |
 | Whole circuit on transistors at typical: RF cycles in the 4.05 GHz burst | exactly 8 | 8 | - | - | - | - |
 | Whole circuit on transistors: RF cycles in the 4.05 GHz burst | exactly 8 | 8 | 8 | 8 | 8 | 8 |
-| Ring start-up from the rest state to full-swing oscillation, 3.45 GHz code | at most 10 ns | 0.5788 | 0.6441 | 0.5319 | 0.6471 | 0.5299 |
-| Model centre frequency against transistors at the 3.45 GHz calibration code | at most 2000 ppm | 991 | 1529 | 285.6 | 1704 | 7879 |
-| Model centre frequency against transistors at the 4.05 GHz calibration code | at most 2000 ppm | 2627 | 1874 | 983.8 | 2951 | 6411 |
+| Ring start-up from the rest state to full-swing oscillation, 3.45 GHz code | at most 10 ns | 0.5758 | 0.6442 | 0.5299 | 0.6469 | 0.534 |
+| Model centre frequency against transistors at the 3.45 GHz calibration code | at most 2000 ppm | 1.297e+04 | 1.194e+04 | 1.463e+04 | 1.121e+04 | 1.376e+04 |
+| Model centre frequency against transistors at the 4.05 GHz calibration code | at most 2000 ppm | 1.955e+04 | 1.533e+04 | 2.357e+04 | 1.584e+04 | 1.792e+04 |
 | Self-checking calibration bench around the model: failed checks | at most 0 | 0 | - | - | - | - |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | - | - | - | - |
+| Routed logic: DRC, antenna and open-net violations | at most 0 | none | none | none | none | none |
+| Logic setup slack, slow Liberty corner, 5% derate | at least 0 ns | none | none | none | none | none |
+| Logic hold slack, slow Liberty corner, 5% derate | at least 0 ns | none | none | none | none | none |
+| Logic setup slack, fast Liberty corner, 5% derate | at least 0 ns | none | none | none | none | none |
+| Logic hold slack, fast Liberty corner, 5% derate | at least 0 ns | none | none | none | none | none |
 
 The rows that are still unmet, and every part not built yet, are listed with their reasons in
-signoff/pending, which CI prints. The largest open item is the ring estimate: the ring's stage
-delay is about 2% longer than the launch wave's mean tap interval, and the burst centroid sits
-0.5 to 1.1% below that interval. The calibration bench prints both parts (the line and shaping
-figures), and doc/notes.rst keeps the design failures met so far.
+signoff/pending, which CI prints. The largest open item is the ring estimate. The ring's stage
+delay is 1.6 to 2.5% longer than the launch wave's mean tap interval, and the burst centroid
+sits 0.3 to 0.8% below that interval. The calibration bench prints both parts (the line and
+shaping figures) and refuses the ring error where the ring still drifts more than 100 ppm a
+period or a rail sits more than 50 uV from its pulse-mode level; the refused errors were 9865 to
+20804 ppm. Because the model is fitted to the ring, as a chip calibrating on its ring would be,
+the calibrated rows carry the same error. The causes are the line's rails moving with its own
+activity, the floating plates of the off bits, and the different first and last hops of the
+pulse (design failure notes 26, 28 and 30). The repairs tried so far, and a review of the
+proposed ones, are in the design review document.
 
 ## 3. Use
 
@@ -109,12 +125,16 @@ make setup test
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 pending list, signoff/pending, which CI prints.
 
-The run of record, `.ci/run` on a clean clone of commit aebbb8e on 8 cores with an empty HOME
-(2026-12-21), ended SIGNOFF OPEN. It took 48 minutes of wall time and 350 CPU minutes, and the
-machine held at most 10.9 GB in use, sampled every 10 s. That is over the 30-minute aim and the
-180 CPU-minute budget, and on 2 cores it would pass 120 minutes, so it stands in the pending
-list (ci_time). The calibration bench dominates: it runs its channels in turn to bound memory,
-and each whole-circuit run of about 70 ns costs about 10 CPU minutes.
+The run of record, `.ci/run` on a clean clone of commit c435ed4 on 8 cores with an empty HOME
+(2026-12-21), ended SIGNOFF OPEN: 34 of 47 specification items passed, the 13 open ones are the
+pending rows, and the planted fault was caught. It took 47 minutes of wall time and 305 CPU
+minutes, and the machine held at most 11.3 GB in use, sampled every 10 s. That is over the
+30-minute aim and the 180 CPU-minute budget, and on 2 cores it would pass 120 minutes, so it
+stands in the pending list (ci_time). The calibration bench is the largest part: at each corner
+it fits the model with two ring runs of the array and fires each channel in a ring run and a
+pulse run of the whole circuit, each of 35 to 45 ns at about 9 CPU-seconds per ns. At tt the 3.45
+and 4.05 GHz centroids agree with the preview runs of section 4 within 2 ppm and the energy
+within 0.15%; the flush RC changed between the two.
 
 Two longer sweeps are make targets outside CI, and their results are recorded in section 4.
 `make stretch` runs the calibration bench on the 4.65 GHz stretch channel alone at every corner,
