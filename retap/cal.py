@@ -273,9 +273,18 @@ def loading(env, params):
         td_ring, drift = ring_stage_delay(env, LOADING_CHANNEL, LOADING_RANGE, code, estimate, folder)
         ratios.append(td_ring / td0)
         drifts.append(drift)
+    return fit_loading(ratios, span) | {"drift": max(drifts, key=abs)}
+
+
+def fit_loading(ratios, span):
+    """Current scale s and added node capacitance a from t_ring/td0 at codes 0 and 127."""
+    if span <= 0:
+        raise BenchError(f"the bank's summed steps must be positive, not {span:g}")
     scale = (ratios[1] - ratios[0]) / span
-    return {"code0": ratios[0], "scale": scale, "added": ratios[0] / scale - 1,
-            "drift": max(drifts, key=abs)}
+    if scale <= 0:
+        raise BenchError(f"the ring at code 127 is not slower than at code 0 ({ratios[1]:g} "
+                         f"against {ratios[0]:g} of td0)")
+    return {"code0": ratios[0], "scale": scale, "added": ratios[0] / scale - 1}
 
 
 def loaded(params, fit):
