@@ -445,6 +445,7 @@ Cause
      an amount that grows with the number of off bits: +2.8% at code 0, +1.0% at code 64 and
      -0.2% at code 127 (first wave against the ring). The off bits' bottom plates and the
      series-MIM nodes float, so the bank's load depends on its history (review finding F5).
+
    Wider enable devices in every stage (eight times) did not hold the rails: VBN still moved
    +3.7 mV with the wave and -6.3 mV in ring mode.
 
