@@ -230,9 +230,11 @@ test or run that covers it. Figures come from the runs named in the design failu
    * - F11
      - The chain bench's tap loads are lighter than the combiner's.
      - Biased model
-     - Fixed. The chain bench loads every tap with a receiver as the combiner presents it and
-       3 fF of tap wire, and the model's loading now comes from ring mode of the line in place.
-     - Stage bench; model rows.
+     - Partly fixed. The model's loading now comes from ring mode of the line in place, which
+       carries the combiner's own inputs, so the chain's lighter taps no longer set it. The
+       chain bench still loads each tap with a 0.42/0.84 receiver and 3 fF, lighter than the
+       combiner's 0.65/1.5 receiver, which the unused taps of the array now copy.
+     - Stage bench (pending); model rows.
    * - F12
      - LIP, LIN and RING_DIV have no wire load.
      - Optimistic BPSK and prescaler edges

@@ -112,8 +112,9 @@ proposed ones, are in the design review document.
 
 Two commands do all the set-up on a fresh machine with the EDA tools of the image (ngspice,
 Icarus Verilog, Yosys and signoff) and run the work. The first calibrates on the model and fires
-the two pulses on transistors at the typical corner, printing every figure (about 35 minutes on
-one core). The second passes the tests, which run pytest and `signoff run` whole on each
+the two pulses on transistors at the typical corner, printing every figure. It runs on one core;
+one channel alone at tt took 15 minutes of CPU time in a `signoff sim` run of 2026-12-21, so two
+take about half an hour by estimate. The second passes the tests, which run pytest and `signoff run` whole on each
 configuration in signoff/.
 
 ```
