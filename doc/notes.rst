@@ -305,10 +305,13 @@ Fix
    output. Scratch runs of one channel each (2026-12-21, the corner's signoff models and
    cells) then gave every figure at tt (4.05 GHz), ss_hot_low (3.45 GHz) and ff_cold_high
    (4.05 GHz), and the tt figures equalled those of the first circuit's README run.
-   Still open: on the 4.65 GHz setting at ff_cold_high (RANGE 0, CODE 64) a later scratch run's
-   probe failed as well, its transient operating point ending in "timestep too small" after a
-   singular matrix at the body of xpp16, the last pfet of the VBP diode stack, whose wells are
-   each tied to their own source. The stretch channel runs at tt alone in CI.
+   On the 4.65 GHz setting at ff_cold_high (RANGE 0, CODE 64) a later run's probe failed as
+   well, its transient operating point ending in "timestep too small" after a singular matrix
+   at the body of xpp16, the last pfet of the VBP diode stack. Newton's first attempt had ended
+   in NaN, and the transient operating point started from those values. A second probe with
+   ngspice's noopiter option skips that attempt and found the operating point in about 4
+   minutes (scratch run of that deck, 2026-12-21), so the bench now retries with it. `make
+   stretch` then gave every 4.65 GHz figure at all five corners (README section 4).
 
 20. Control: return stage still driving N0 at ring exit
 =======================================================
