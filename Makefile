@@ -58,7 +58,7 @@ stretch:
 # Each block's short bench once at the three crossings beyond the locked corners: fast and hot
 # at 1.62 V, slow and hot with high R and C, fast and cold with low R and C. Each crossing is a
 # locked corner with its supply or temperature moved. Logs go to build/crossings/.
-CROSSING_BENCHES := stage bias ctrl prescaler pulse bpsk
+CROSSING_BENCHES := stage bias ctrl prescaler pulse bpsk bpsk_still
 CROSSINGS := fast_hot_low:ff_hot:vdd=1.62 slow_hot_high_rc:ss_cold:temp=85 fast_cold_low_rc:ff_hot:temp=-20
 crossings:
 	@mkdir -p build/crossings; status=0; \

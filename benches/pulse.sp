@@ -109,8 +109,9 @@ rload load vdrv 50
 + v(xdrv.xleg3.tail) v(xdrv.xleg4.tail) v(xdrv.xleg5.tail) v(xdrv.xleg6.tail) v(xdrv.xleg7.tail)
 + v(xdrv.xleg8.tail)
 * The largest step does not divide the stop time: in ngbehavior hsa, 1 ps steps ending exactly
-* on the stop time leave a last step of 1e-24 s and abort the run.
-.tran 1p 72n 0 0.9p
+* on the stop time leave a last step of 1e-24 s and abort the run. A 3.1 ps step moved the spread
+* by 2 fs and the centroid by 5 ppm against 0.9 ps at tt, at less than a third of the time.
+.tran 1p 72n 0 3.1p
 
 .control
 set wr_singlescale

@@ -70,59 +70,8 @@ xarray lip lin n0p n0n dp dn dpp dpn
 + t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n t16p t16n t17p t17n
 + ring_oe ring_oeb vbp vbn c0 c1 c2 c3 c4 c5 c6 vdd 0 stage_array
 
-* ------------------------------------------------------------------ taps and ring output
-* tap wire to the combiner, as in the top level
-cwt0p t0p 0 2f
-cwt0n t0n 0 2f
-cwt1p t1p 0 2f
-cwt1n t1n 0 2f
-cwt2p t2p 0 2f
-cwt2n t2n 0 2f
-cwt3p t3p 0 2f
-cwt3n t3n 0 2f
-cwt4p t4p 0 2f
-cwt4n t4n 0 2f
-cwt5p t5p 0 2f
-cwt5n t5n 0 2f
-cwt6p t6p 0 2f
-cwt6n t6n 0 2f
-cwt7p t7p 0 2f
-cwt7n t7n 0 2f
-cwt8p t8p 0 2f
-cwt8n t8n 0 2f
-cwt9p t9p 0 2f
-cwt9n t9n 0 2f
-cwt10p t10p 0 2f
-cwt10n t10n 0 2f
-cwt11p t11p 0 2f
-cwt11n t11n 0 2f
-cwt12p t12p 0 2f
-cwt12n t12n 0 2f
-cwt13p t13p 0 2f
-cwt13n t13n 0 2f
-cwt14p t14p 0 2f
-cwt14n t14n 0 2f
-cwt15p t15p 0 2f
-cwt15n t15n 0 2f
-cwt16p t16p 0 2f
-cwt16n t16n 0 2f
-cwt17p t17p 0 2f
-cwt17n t17n 0 2f
-
-xcomb t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n
-+ t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n t16p t16n t17p t17n
-+ pulse1 pulse2 pulse3 pulse4 pulse5 pulse6 pulse7 pulse8 last ring vdd 0 combiner
-cwp1  pulse1 0 6f
-cwp2  pulse2 0 6f
-cwp3  pulse3 0 6f
-cwp4  pulse4 0 6f
-cwp5  pulse5 0 6f
-cwp6  pulse6 0 6f
-cwp7  pulse7 0 6f
-cwp8  pulse8 0 6f
-cwlast last 0 5f
-xpre  ring ring_div vdd 0 prescaler
-cwdiv ring_div 0 5f
+* ------------------------------------------------------------------ taps and their loads
+.include @root@/benches/line_loads.cir
 
 .save v(t0p) v(vbn) v(vbp)
 .tran 1p @stop@ 0 @step@
