@@ -425,3 +425,82 @@ numbers are first-principles estimates.
      - Energy, stability, bank range
      - Open, with F15.
      - Energy rows; loop-gain and step runs at every corner; mismatch of the chosen code.
+
+6. Review of a switched bias for the return stage
+=================================================
+
+A run of the BPSK block bench with the return stage's starving gates tied off (VSS and VDD)
+showed that R's bias is what keeps N0 low for several ns after the reset wave reaches N17: at tt
+N0P dipped by 89 mV against 411 mV with R biased, and was back within 2 mV 1.3 ns after the dip
+against 3.7 ns. With 8 ns low periods in place of 13 ns the inserted BPSK delay read
+1.28% at tt and 0.86% at ss_hot_low, against 1.29% and 0.83% with 13 ns (ngspice runs of a copy
+of the bench, 2026-12-21). A plan that switches R's starving gates to the rails while CAL is high
+and off while CAL is low, with regulated rails, was given to a reviewer with the specification
+alone (H1 to H9). The change is not in the product. The reviewer's numbers are first-principles
+estimates, and the bench runs above contradict H5 where it says the step on N0 stays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Switching R's gates on at CAL rise takes about 0.6 pC from VBN and puts 0.4 pC on VBP,
+       a step of tens of mV that a regulator of a few uA takes microseconds to remove.
+     - Breaks ring rows or energy
+     - Open. The gates would be switched at CAL rise, ahead of the flush; the step and its
+       recovery against the flush time are not yet measured.
+     - Not built. Whole-circuit run from an operating point with CAL low, rails logged in a
+       50 uV band and the ring period lap by lap.
+   * - H2
+     - In ring mode R's gates sit behind a switch on their own 1 pF, so R's own edge kicks its
+       bias 10 to 20 times harder than a line stage's, and R is in the lap but in no tap
+       interval.
+     - Breaks ring rows
+     - Open. Local decoupling on R's gate node held at the rail, or a switch well under 50 ohm.
+     - Not built. Ring mode with R through its switches against R tied to the rails.
+   * - H3
+     - R's load on N17 depends on the mode, because its input pair's source node floats in
+       pulse mode.
+     - Breaks ring rows
+     - Open, as in note 30 (the T16 interval is short in pulse mode today).
+     - T15 to T16 interval against the mean in both modes.
+   * - H4
+     - Switch charge at CAL fall lands on the rails within 15 ns of the first pulse, and no
+       break-before-make is given between the rail path and the off path.
+     - Breaks the bias rows
+     - Open. Dummy switches and break-before-make as on the driver bias.
+     - Not built. Bias cell with real CAL edges, rails at the first launch.
+   * - H5
+     - The step on N0 is capacitive and stays, and the floating node has no DC path.
+     - Breaks BPSK and centroid
+     - Contradicted in part by the runs above (89 mV against 411 mV at tt, no tail); the DC
+       path of the floating node is open.
+     - BPSK block bench with short low periods at five corners.
+   * - H6
+     - A regulator of a few uA cannot follow the ring's kicks, so the mean rail in ring mode
+       differs from the rail at launch.
+     - Breaks ring rows
+     - Open, with G2.
+     - Bias bench with the array running.
+   * - H7
+     - Always-on regulators contradict the gated line bias of the specification and spend the
+       energy headroom.
+     - Energy, F15
+     - Open, with G8 and F15.
+     - Energy rows with the regulators' current.
+   * - H8
+     - CAL falling while an edge is in R cuts R's current before the handover, so the first
+       pulse after calibration depends on the ring's phase.
+     - First-pulse centroid
+     - Open.
+     - Not built. CAL fall at four phases of a ring period, first and second pulse compared.
+   * - H9
+     - A regulator's output device couples the rail to the other supply.
+     - Adds to the supply risk
+     - Open.
+     - Supply bench (R5), listed as supply_bench.

@@ -405,7 +405,11 @@ Cause
    devices when N17 moves.
 
 Fix
-   None yet. It bears on ring entry and on the first wave of each pulse, and is listed.
+   Not in the product. With R's starving gates tied off on a copy of the BPSK block bench at tt,
+   N0P dipped by 89 mV against 411 mV and was back within 2 mV 1.3 ns later against 3.7 ns,
+   and 8 ns low periods gave the same inserted delay as 13 ns (1.28% against 1.29% at tt, 0.86% against 0.83%
+   at ss_hot_low). Switching R's bias with CAL waits for the review findings H1, H2 and H4
+   (design review, section 6), so each pulse still needs 13 ns of TRIG low.
 
 25. BPSK block bench: N0 moved while BPSK toggled
 =================================================
