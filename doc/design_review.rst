@@ -230,11 +230,12 @@ test or run that covers it. Figures come from the runs named in the design failu
    * - F11
      - The chain bench's tap loads are lighter than the combiner's.
      - Biased model
-     - Partly fixed. The model's loading now comes from ring mode of the line in place, which
-       carries the combiner's own inputs, so the chain's lighter taps no longer set it. The
-       chain bench still loads each tap with a 0.42/0.84 receiver and 3 fF, lighter than the
-       combiner's 0.65/1.5 receiver, which the unused taps of the array now copy.
-     - Stage bench (pending); model rows.
+     - Fixed. The chain bench loads each tap with the combiner's 0.65/1.5 receiver into a gate
+       input, and the stage delay at code 0 moved by 3 fs at tt, because the tap buffer
+       isolates the line node. The model's loading comes from ring mode of the line in place,
+       and the ring, mismatch and BPSK benches load their taps from one file as the top level
+       does, driver leg gates included.
+     - Stage bench; model rows.
    * - F12
      - LIP, LIN and RING_DIV have no wire load.
      - Optimistic BPSK and prescaler edges
