@@ -39,7 +39,9 @@ vcal  cal_s  0 0
 rcal  cal_s  cal 200
 
 * ------------------------------------------------------------------ analysis
-.tran 1p {stop} 0 5p
+* The inserted delay is a difference of crossings in one run, so the step's own error cancels:
+* a 10 ps step moved it by 0.023 and 0.001 points of percent against 5 ps at tt and ss_hot_low.
+.tran 1p {stop} 0 10p
 
 .control
 save v(vdd) v(trig) v(t16p)
