@@ -3,11 +3,12 @@
 # ==============================================================================
 SHELL   := /bin/bash
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test pytest signoff demo stretch crossings clean
+.PHONY: all setup test pytest signoff layout plot demo stretch crossings clean
 
 all: test
 
@@ -19,13 +20,24 @@ setup:
 	done
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
+# ------------------------------------------------------------------ layout
+# The stage array is drawn from its script; its GDS is never committed.
+layout: build/gds/stage_array.gds
+
+build/gds/stage_array.gds: layout/stage_array.py
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/stage_array.py $@
+
+plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/stage_array.gds doc/stage_array.png
+
 # ------------------------------------------------------------------ tests
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@test -f signoff/pending || { echo "signoff/pending is missing" >&2; exit 1; }
 	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
 	@for config in $(CONFIGS); do \

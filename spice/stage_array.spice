@@ -84,111 +84,4 @@ xrpe2tp re2tp e2tp VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.
 xrne2tn re2tn e2tn VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as a combiner input
 xrpe2tn re2tn e2tn VDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ same as a combiner input
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-* Every hop, the return to N0 included, is about two folded stage pitches long.
-cwN0P   N0P   VSS 5f
-cwN0N   N0N   VSS 5f
-cwN1P   N1P   VSS 5f
-cwN1N   N1N   VSS 5f
-cwN2P   N2P   VSS 5f
-cwN2N   N2N   VSS 5f
-cwN3P   N3P   VSS 5f
-cwN3N   N3N   VSS 5f
-cwN4P   N4P   VSS 5f
-cwN4N   N4N   VSS 5f
-cwN5P   N5P   VSS 5f
-cwN5N   N5N   VSS 5f
-cwN6P   N6P   VSS 5f
-cwN6N   N6N   VSS 5f
-cwN7P   N7P   VSS 5f
-cwN7N   N7N   VSS 5f
-cwN8P   N8P   VSS 5f
-cwN8N   N8N   VSS 5f
-cwN9P   N9P   VSS 5f
-cwN9N   N9N   VSS 5f
-cwN10P  N10P  VSS 5f
-cwN10N  N10N  VSS 5f
-cwN11P  N11P  VSS 5f
-cwN11N  N11N  VSS 5f
-cwN12P  N12P  VSS 5f
-cwN12N  N12N  VSS 5f
-cwN13P  N13P  VSS 5f
-cwN13N  N13N  VSS 5f
-cwN14P  N14P  VSS 5f
-cwN14N  N14N  VSS 5f
-cwN15P  N15P  VSS 5f
-cwN15N  N15N  VSS 5f
-cwN16P  N16P  VSS 5f
-cwN16N  N16N  VSS 5f
-cwN17P  N17P  VSS 5f
-cwN17N  N17N  VSS 5f
-cwEDP   EDP   VSS 5f
-cwEDN   EDN   VSS 5f
-cwEBP   EBP   VSS 5f
-cwEBN   EBN   VSS 5f
-cwDP    DP    VSS 5f
-cwDN    DN    VSS 5f
-cwBP    BP    VSS 5f
-cwBN    BN    VSS 5f
-cwDPP   DPP   VSS 5f
-cwDPN   DPN   VSS 5f
-cwe1p   e1p   VSS 5f
-cwe1n   e1n   VSS 5f
-cwe2p   e2p   VSS 5f
-cwe2n   e2n   VSS 5f
-
-* tap runs to the combiner
-ct0P   TAP0P  VSS 3f
-ct0N   TAP0N  VSS 3f
-ct1P   TAP1P  VSS 3f
-ct1N   TAP1N  VSS 3f
-ct2P   TAP2P  VSS 3f
-ct2N   TAP2N  VSS 3f
-ct3P   TAP3P  VSS 3f
-ct3N   TAP3N  VSS 3f
-ct4P   TAP4P  VSS 3f
-ct4N   TAP4N  VSS 3f
-ct5P   TAP5P  VSS 3f
-ct5N   TAP5N  VSS 3f
-ct6P   TAP6P  VSS 3f
-ct6N   TAP6N  VSS 3f
-ct7P   TAP7P  VSS 3f
-ct7N   TAP7N  VSS 3f
-ct8P   TAP8P  VSS 3f
-ct8N   TAP8N  VSS 3f
-ct9P   TAP9P  VSS 3f
-ct9N   TAP9N  VSS 3f
-ct10P   TAP10P  VSS 3f
-ct10N   TAP10N  VSS 3f
-ct11P   TAP11P  VSS 3f
-ct11N   TAP11N  VSS 3f
-ct12P   TAP12P  VSS 3f
-ct12N   TAP12N  VSS 3f
-ct13P   TAP13P  VSS 3f
-ct13N   TAP13N  VSS 3f
-ct14P   TAP14P  VSS 3f
-ct14N   TAP14N  VSS 3f
-ct15P   TAP15P  VSS 3f
-ct15N   TAP15N  VSS 3f
-ct16P   TAP16P  VSS 3f
-ct16N   TAP16N  VSS 3f
-ct17P   TAP17P  VSS 3f
-ct17N   TAP17N  VSS 3f
-ctedtp edtp  VSS 3f
-ctedtn edtn  VSS 3f
-ctebtp ebtp  VSS 3f
-ctebtn ebtn  VSS 3f
-ctdtp  dtp   VSS 3f
-ctdtn  dtn   VSS 3f
-ctbtp  btp   VSS 3f
-ctbtn  btn   VSS 3f
-ctftp  ftp   VSS 3f
-ctftn  ftn   VSS 3f
-cte1tp e1tp  VSS 3f
-cte1tn e1tn  VSS 3f
-cte2tp e2tp  VSS 3f
-cte2tn e2tn  VSS 3f
-
 .ends stage_array
