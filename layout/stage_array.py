@@ -444,9 +444,9 @@ def draw_tap_load(strips):
 # ------------------------------------------------------------------------------
 # Row A runs left to right and row B, shifted by half a stage, right to left.
 # Every ring hop leaves its stage's OUT strips, crosses the channel between
-# the rows and enters the next stage's IN strips. Each hop wire is padded with
-# a dead-end stub to the one length of its polarity, so the turn and the
-# crossed return load their nodes exactly as a straight hop does.
+# the rows and enters the next stage's IN strips. Dead-end stubs give every hop
+# wire of one polarity the same met2 run and met3 drop, so the turn and the
+# crossed return load their nodes as a straight hop does.
 ROW_A = ["ED", "D", "DD", "L0"] + [f"T{k}" for k in range(1, 9)] + ["E1"]
 ROW_B = ["EB", "B", "R"] + [f"T{k}" for k in range(16, 8, -1)] + ["E2"]
 RING = ["L0"] + [f"T{k}" for k in range(1, 17)] + ["R"]
@@ -477,9 +477,9 @@ def draw_array():
         if name in OFF_RING:
             place(top, tap_load, x, y + HEIGHT if row == "A" else y - TAP_LOAD_HEIGHT)
 
-    # Hop wires take the first free track of their zone. Every ring hop of one
-    # polarity gets the same length of met2 across and of met3 up and down: a
-    # short run continues past its IN strip and a short drop overshoots its track.
+    # Ring hops alternate between two track pairs of their row, so that each
+    # sees the same neighbours. A short run continues past its IN strip, and a
+    # short drop continues past its track on both verticals.
     hops = [(RING[k], RING[(k + 1) % len(RING)]) for k in range(len(RING))]
     hops += [("ED", "D"), ("EB", "B"), ("B", "DD")]
     ends = []
@@ -504,9 +504,14 @@ def draw_array():
         extra = across[polarity] - abs(out_x - in_x) if source in RING else 0.0
         far_x = in_x + (extra if in_x > out_x else -extra)
         low, high = min(out_x, far_x) - 1.0, max(out_x, far_x) + 1.0
-        slot = 0
-        while any(low < b and a < high for a, b in taken.get((zone, slot), [])):
-            slot += 1
+        if source in RING and zone != "M":
+            order = [name for name in RING if where[name][2] == zone]
+            slot = 2 * (order.index(source) % 2) + (polarity == "N")
+        else:
+            slot = 0
+            while any(low < b and a < high for a, b in taken.get((zone, slot), [])):
+                slot += 1
+        assert not any(low < b and a < high for a, b in taken.get((zone, slot), [])), (source, polarity)
         taken.setdefault((zone, slot), []).append((low, high))
         if zone == "A":
             track = y_a - 3.0 - slot * HOP_PITCH
@@ -519,8 +524,8 @@ def draw_array():
     down = {polarity: max(w[9] for w in wires if w[0] in RING and w[1] == polarity) for polarity in "PN"}
     for source, polarity, into, out_x, start, track, in_x, far_x, end, drop in wires:
         stub = down[polarity] - drop if source in RING else 0.0
-        overshoot = track - stub if start > track else track + stub
-        wire(top, out_x, start, overshoot, track, in_x, far_x, end)
+        beyond = -0.5 * stub if start > track else 0.5 * stub
+        wire(top, out_x, start, track + beyond, track, in_x, far_x, end, track + beyond)
         k = (RING.index(source) + 1) % len(RING) if source in RING else 0
         if k:
             label(top, "met2", (out_x + in_x) / 2, track, f"N{k}{into}")
@@ -544,10 +549,11 @@ def into_of(polarity):
     return {"P": "N", "N": "P"}[polarity]
 
 
-def wire(cell, out_x, start, overshoot, track, in_x, far_x, end):
+def wire(cell, out_x, start, overshoot, track, in_x, far_x, end, undershoot):
     box(cell, "met3", out_x - 0.2, start, out_x + 0.2, overshoot)
     box(cell, "met3", out_x - 0.2, track - 0.2, out_x + 0.2, track + 0.2)
-    box(cell, "met3", in_x - 0.2, track - 0.2, in_x + 0.2, end)
+    box(cell, "met3", in_x - 0.2, undershoot, in_x + 0.2, end)
+    box(cell, "met3", in_x - 0.2, track - 0.2, in_x + 0.2, track + 0.2)
     via2(cell, out_x, track)
     via2(cell, in_x, track)
     box(cell, "met2", min(out_x, far_x) - 0.2, track - 0.16, max(out_x, far_x) + 0.2, track + 0.16)
