@@ -18,6 +18,7 @@ setup:
 	@for tool in ngspice iverilog vvp signoff yosys; do \
 	    command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
 	done
+	@$(KLAYOUT_PYTHON) -c "import klayout.db" || { echo "setup: $(KLAYOUT_PYTHON) has no klayout module" >&2; exit 1; }
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # ------------------------------------------------------------------ layout
