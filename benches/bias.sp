@@ -4,6 +4,7 @@
 * bias.sp  bias rails over PRF-rate enable windows
 * ==============================================================================
 .include "spice/stage_array.spice"
+.include "spice/stage_array_wires.spice"
 .option reltol=1e-4 vntol=1e-9 abstol=1e-14 klu
 
 * ring mode until ring_end, then one window per PRF period
@@ -56,7 +57,7 @@ rrob  robx  ring_oeb 1k
 xarray lip lin n0p n0n dp dn dpp dpn
 + t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n
 + t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n t16p t16n t17p t17n
-+ ring_oe ring_oeb vbp vbn cl cl cl cl cl cl chi vdd 0 stage_array
++ ring_oe ring_oeb vbp vbn cl cl cl cl cl cl chi vdd 0 stage_array_wired
 
 * driver sink gates are not known yet, so VBD carries only its own decoupling
 

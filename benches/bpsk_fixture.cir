@@ -2,6 +2,7 @@
 * bpsk_fixture.cir  control, mux, array and combiner of the BPSK benches
 * ==============================================================================
 .include spice/stage_array.spice
+.include spice/stage_array_wires.spice
 
 * ------------------------------------------------------------------ settings
 * 4.05 GHz channel, RANGE 1, code 64
@@ -36,7 +37,7 @@ cwlin lin 0 5f
 xarray lip lin n0p n0n dp dn dpp dpn
 + t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n
 + t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n t16p t16n t17p t17n
-+ ring_oe ring_oeb vbp vbn low low low low low low high vdd 0 stage_array
++ ring_oe ring_oeb vbp vbn low low low low low low high vdd 0 stage_array_wired
 
 * ------------------------------------------------------------------ taps and their loads
 .include benches/line_loads.cir

@@ -4,6 +4,7 @@
 * mismatch.sp  mid-line stage delay of the array
 * ==============================================================================
 .include "spice/stage_array.spice"
+.include "spice/stage_array_wires.spice"
 .param mc_mm_switch=1
 .option klu
 
@@ -66,7 +67,7 @@ xbias iref en ch0 ch1 rg0 rg1 vbp vbn vbd vdd 0 bias
 xarray lip lin n0p n0n dp dn dpp dpn
 + t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n
 + t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n t16p t16n t17p t17n
-+ ring_oe ring_oeb vbp vbn cl cl cl cl cl cl chi vdd 0 stage_array
++ ring_oe ring_oeb vbp vbn cl cl cl cl cl cl chi vdd 0 stage_array_wired
 
 * taps and their loads as at the top level
 .include benches/line_loads.cir
@@ -87,18 +88,18 @@ xarray lip lin n0p n0n dp dn dpp dpn
 set noaskquit
 run
 let half_vdd = v(vdd)[0]/2
-meas tran ap8  when v(xarray.n8p)=$&half_vdd cross=2
-meas tran ap9  when v(xarray.n9p)=$&half_vdd cross=2
-meas tran bp8  when v(xarray.n8p)=$&half_vdd cross=3
-meas tran bp9  when v(xarray.n9p)=$&half_vdd cross=3
-meas tran an8  when v(xarray.n8n)=$&half_vdd cross=2
-meas tran an9  when v(xarray.n9n)=$&half_vdd cross=2
-meas tran bn8  when v(xarray.n8n)=$&half_vdd cross=3
-meas tran bn9  when v(xarray.n9n)=$&half_vdd cross=3
-meas tran ap1  when v(xarray.n1p)=$&half_vdd cross=2
-meas tran bp1  when v(xarray.n1p)=$&half_vdd cross=3
-meas tran an1  when v(xarray.n1n)=$&half_vdd cross=2
-meas tran bn1  when v(xarray.n1n)=$&half_vdd cross=3
+meas tran ap8  when v(xarray.xcore.n8p)=$&half_vdd cross=2
+meas tran ap9  when v(xarray.xcore.n9p)=$&half_vdd cross=2
+meas tran bp8  when v(xarray.xcore.n8p)=$&half_vdd cross=3
+meas tran bp9  when v(xarray.xcore.n9p)=$&half_vdd cross=3
+meas tran an8  when v(xarray.xcore.n8n)=$&half_vdd cross=2
+meas tran an9  when v(xarray.xcore.n9n)=$&half_vdd cross=2
+meas tran bn8  when v(xarray.xcore.n8n)=$&half_vdd cross=3
+meas tran bn9  when v(xarray.xcore.n9n)=$&half_vdd cross=3
+meas tran ap1  when v(xarray.xcore.n1p)=$&half_vdd cross=2
+meas tran bp1  when v(xarray.xcore.n1p)=$&half_vdd cross=3
+meas tran an1  when v(xarray.xcore.n1n)=$&half_vdd cross=2
+meas tran bn1  when v(xarray.xcore.n1n)=$&half_vdd cross=3
 let stage_delay_ps = ((ap9-ap8)+(bp9-bp8)+(an9-an8)+(bn9-bn8))/4*1e12
 let line_mean_ps = ((ap9-ap1)+(bp9-bp1)+(an9-an1)+(bn9-bn1))/32*1e12
 let stage_over_line = stage_delay_ps/line_mean_ps

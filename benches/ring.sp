@@ -7,6 +7,7 @@ ring mode of the line in place, for the model's loading
 .include @header@
 .include @netlist@
 .include @root@/spice/stage_array.spice
+.include @root@/spice/stage_array_wires.spice
 .option rshunt=1e10 klu
 
 .param edge=50p gap=0.2n
@@ -68,7 +69,7 @@ cwlin lin 0 5f
 xarray lip lin n0p n0n dp dn dpp dpn
 + t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n
 + t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n t16p t16n t17p t17n
-+ ring_oe ring_oeb vbp vbn c0 c1 c2 c3 c4 c5 c6 vdd 0 stage_array
++ ring_oe ring_oeb vbp vbn c0 c1 c2 c3 c4 c5 c6 vdd 0 stage_array_wired
 
 * ------------------------------------------------------------------ taps and their loads
 .include @root@/benches/line_loads.cir

@@ -7,6 +7,7 @@ whole retap circuit: ring entry and ring mode, or two pulses
 .include @header@
 .include @netlist@
 .include @root@/spice/stage_array.spice
+.include @root@/spice/stage_array_wires.spice
 .include @root@/spice/retap.spice
 .option rshunt=1e10 klu
 
@@ -66,12 +67,12 @@ xcount ring_div 0 0 vdd vdd ring_div_b sky130_fd_sc_hd__inv_1
 
 .save v(load) v(trig) v(xdut.tap0p) v(xdut.ring_oe) i(vvdd) i(vvdrv)
 + v(xdut.tap1p) v(xdut.tap1n) v(xdut.tap16p) v(xdut.tap16n)
-+ v(xdut.vbn) v(xdut.vbp) v(xdut.xarray.xt8.p3)
++ v(xdut.vbn) v(xdut.vbp) v(xdut.xarray.xcore.xt8.p3)
 .tran 1p @stop@ 0 @step@
 .control
 run
 wrdata @waves@ v(load) v(trig) v(xdut.tap0p) v(xdut.ring_oe) i(vvdd) i(vvdrv)
 + v(xdut.tap1p) v(xdut.tap1n) v(xdut.tap16p) v(xdut.tap16n)
-+ v(xdut.vbn) v(xdut.vbp) v(xdut.xarray.xt8.p3)
++ v(xdut.vbn) v(xdut.vbp) v(xdut.xarray.xcore.xt8.p3)
 .endc
 .end

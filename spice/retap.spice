@@ -3,7 +3,7 @@
 * ==============================================================================
 * Estimated wire loads: 2 fF for about 10 um of tap wire to the combiner, 6 fF for about
 * 30 um from the combiner to the pad driver, 5 fF on the long control nets, on LIP and LIN and
-* on RING_DIV.
+* on RING_DIV. The array carries its own estimated loads until its extracted view is simulated.
 
 .subckt retap VDD VSS VDRV IREF TRIG BPSK CH0 CH1 CAL RANGE0 RANGE1 C0 C1 C2 C3 C4 C5 C6 RFOUT RING_DIV
 
@@ -24,7 +24,7 @@ cwlip LIP VSS 5f
 cwlin LIN VSS 5f
 xarray LIP LIN N0P N0N DP DN DPP DPN
 + TAP0P TAP0N TAP1P TAP1N TAP2P TAP2N TAP3P TAP3N TAP4P TAP4N TAP5P TAP5N TAP6P TAP6N TAP7P TAP7N TAP8P TAP8N TAP9P TAP9N TAP10P TAP10N TAP11P TAP11N TAP12P TAP12N TAP13P TAP13N TAP14P TAP14N TAP15P TAP15N TAP16P TAP16N TAP17P TAP17N
-+ RING_OE RING_OEB VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage_array
++ RING_OE RING_OEB VBP VBN C0 C1 C2 C3 C4 C5 C6 VDD VSS stage_array_wired
 
 * ------------------------------------------------------------------ combiner and driver
 xcomb TAP0P TAP0N TAP1P TAP1N TAP2P TAP2N TAP3P TAP3N TAP4P TAP4N TAP5P TAP5N TAP6P TAP6N TAP7P TAP7N TAP8P TAP8N TAP9P TAP9N TAP10P TAP10N TAP11P TAP11N TAP12P TAP12N TAP13P TAP13N TAP14P TAP14N TAP15P TAP15N TAP16P TAP16N TAP17P TAP17N
