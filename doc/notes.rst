@@ -596,3 +596,93 @@ Fix
    The poly is 20% longer (l = 96). The control bench reads 10.73 ns at that crossing and
    11.97 to 20.38 ns at the five corners, with every handover row still met, and the
    calibration bench allows 17, 22.5 and 19.5 ns for the flush at tt, ss and ff.
+32. CI: over its CPU budget
+===========================
+
+Symptom
+   The run of record on c435ed4 took 305 CPU-minutes and 47 minutes on 8 cores, against 180
+   CPU-minutes. The calibration bench took about 31 minutes a corner, the 30 mismatch samples
+   40, the pulse bench 32 and the BPSK bench 25, and the planted fault reran that BPSK bench at
+   five corners for another 25.
+
+Cause
+   The cost is simulated time of the array, about 8 CPU-seconds a ns at a 5 ps step, and ngspice
+   takes exactly 200 points a ns there, so the step is pinned at its maximum. Each calibration
+   channel needs a ring run (flush of 12 to 20 ns, then 5.5 ring periods) and a pulse run with
+   13 ns of TRIG low ahead of each pulse (note 24), and the loading fit adds two ring runs a
+   corner.
+
+Fix
+   In part. A larger step was tried on the array in ring mode at tt: 10 ps lengthened the ring
+   period by 507 to 634 ppm against 5 ps, and 20 ps with trtol=1 by 597 to 727 ppm, so the ring
+   and centroid runs keep 5 ps. Where a figure is a difference of crossings in one run, the
+   step's own error cancels, and those benches now run at 10 ps: the mismatch lap against the
+   tap interval moved by 5 and 32 ppm on two samples and the stage sigma by 0.1%, and the
+   inserted BPSK delay by 0.023 and 0.001 points of percent at tt and ss_hot_low. The pulse
+   bench runs at 3.1 ps instead of 0.9 ps (spread 2 fs, centroid 5 ppm apart at tt). The still
+   line of the BPSK bench is a bench of its own, 5 ns from a line at rest at a 10 ps step (27
+   CPU-seconds a corner), and the planted fault reruns that one. Starting the mismatch samples
+   from a line at rest with one wave was refused, because the first wave after the operating
+   point runs 4.9% slower than the fourth (plates, note 28), which moved the ring-against-pulse
+   figure from 4650 to 13449 ppm on the first sample.
+
+33. Stage array: the crossed return hop 10 fF off
+=================================================
+
+Symptom
+   The first extraction of the drawn array gave hop nodes of 180 to 197 fF (supplies off, AC),
+   N0 about 8 fF off the others, and 40 fF of coupling between the two nodes of each pair.
+
+Cause
+   The P and N strips and tracks had different neighbours, which the crossing of the return
+   swaps, and the line nets were packed at minimum spacing.
+
+Fix
+   The N half of the stage is the mirror of the P half, the strips sit at a 1.6 um pitch and
+   quiet tracks separate the line nets. The spread fell to 0.87 fF.
+
+34. Stage array: turn, return and row-end hops high
+===================================================
+
+Symptom
+   After note 33, the turn and return nodes sat 0.5 to 1.2 fF above the rest.
+
+Cause
+   Those hops had more met3 than the straight ones, and the track pattern repeated every third
+   hop.
+
+Fix
+   Every hop of one polarity gets the same met2 and met3 length, split across both verticals,
+   on fixed alternating track pairs. The spread is 0.453 fF at tt, ss_cold and ff_hot.
+
+35. Stage array: hop wiring far above the schematic estimate
+============================================================
+
+Symptom
+   The extracted wiring is 84.6 fF on every hop node, against the 5 fF that the schematic
+   assumes.
+
+Cause
+   The stage's output net alone carries 53 fF (8.6 fF of it in the bank's met4), its input
+   16.6 fF and the hop wire about 15 fF. The stage is 126 by 50 um with the banks beside the
+   devices.
+
+Fix
+   Open. A more compact stage is being drawn. Until then the calibration, ring and mismatch
+   rows run on the schematic array with its estimated wire loads, and the array is listed as
+   array_extracted.
+
+36. Stage array: extracted netlist too heavy to simulate
+========================================================
+
+Symptom
+   An ngspice AC deck on the extracted array spent 3.5 to 4.5 minutes loading before its first
+   analysis, at every corner.
+
+Cause
+   Magic extracts each finger as its own device: 3328 MOSFETs and about 16000 capacitors
+   against about 1100 devices in the schematic.
+
+Fix
+   The hop_spread row sums the extracted capacitors instead of simulating. For the whole-circuit
+   benches a reduced extracted netlist (fingers and parallel capacitors merged) is being tried.
