@@ -30,8 +30,10 @@ SETTLED_OPTIONS = "itl1=500"
 # Transient with a 5 ps maximum step, because a 20 ps step moved a ring period by 800 ppm.
 MAX_STEP = "5p"
 
-# Time the flush may take before the return stage takes over, by process corner.
-FLUSH_ALLOWANCE = {"ss": 22.5e-9, "tt": 17e-9, "ff": 19.5e-9}
+# Time the flush may take before the return stage takes over, by corner: the handover that the
+# whole circuit showed there (15.5, 20.6, 12.2, 13.7 and 18.2 ns) and about 1.5 ns more.
+FLUSH_ALLOWANCE = {"tt": 17e-9, "ss_cold": 22.5e-9, "ff_hot": 14e-9, "ss_hot_low": 15.5e-9,
+                   "ff_cold_high": 20e-9}
 
 # Loading runs: ring mode at both ends of the bank, on the 4.05 GHz channel at the second range,
 # once a corner. The ring closes once the entering wave has passed 20 hops, and one period of
@@ -330,7 +332,9 @@ def pwl(points):
 def ring_timeline(env, td_estimate):
     """Ring entry and ring mode: CAL rises as TRIG falls, so the reset wave is flushed too."""
     vdd = env["vdd"]
-    oe_latest = CAL_ON + FLUSH_ALLOWANCE[env["process"]]
+    if env["name"] not in FLUSH_ALLOWANCE:
+        raise BenchError(f"no flush allowance is set for the corner {env['name']}")
+    oe_latest = CAL_ON + FLUSH_ALLOWANCE[env["name"]]
     cal_off = oe_latest + RING_PERIODS * 2 * RING_HOPS * td_estimate
     return {
         "cal_on": CAL_ON, "oe_latest": oe_latest, "cal_off": cal_off, "stop": cal_off,
