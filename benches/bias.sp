@@ -10,7 +10,7 @@
 * ring_end, then launches spaced 60, 60, 40 and 90 ns, each in its own window.
 .param half=1.6n edge=50p gap=0.2n
 .param close={0.1n+half+2.9n}
-.param ring_end=130n first=20n lead=5n trig=5n window=15n
+.param ring_end=110n first=20n lead=5n trig=5n window=15n
 .param launch1={ring_end+first}
 .param launch2={launch1+60n}
 .param launch3={launch2+60n}

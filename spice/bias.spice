@@ -130,18 +130,21 @@ xpq   pb     pb     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=1       
 * current restored only over microseconds. Each load diode carries about a
 * quarter of its side's current beside a copied source, so the push-pull
 * output copies it many times and the loop gain stays high at a small current.
-* The rail's gates and decoupling set the dominant pole.
-xnat  tn     IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=12.5  l=4    nf=2  ad=1.8125 as=3.625  pd=13.08 ps=26.16      $ 50 units, 10 uA tail
+* The rail's gates and decoupling set the dominant pole. The tail is nearly
+* twice that of the first cut, because each launch wave leaves about 1 mV on
+* VBN, and at 10 MHz of loop bandwidth 70 uV of it was still there at the next
+* launch 60 ns later (fast and hot).
+xnat  tn     IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=22.5  l=4    nf=3  ad=2.175  as=4.35   pd=15.58 ps=31.16      $ 90 units, 18 uA tail
 xna1  ga     VBN    tn     VSS    sky130_fd_pr__nfet_01v8     w=20    l=1    nf=2  ad=2.9    as=5.8    pd=20.58 ps=41.16      $ sense side, weak inversion for gm
 xna2  gb     vbnr   tn     VSS    sky130_fd_pr__nfet_01v8     w=20    l=1    nf=2  ad=2.9    as=5.8    pd=20.58 ps=41.16      $ reference side, as the sense side
-xpa1  ga     ga     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=0.5        ad=0.29   as=0.29   pd=2.58  ps=2.58       $ load diode, 1 uA
-xpa2  gb     gb     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=0.5        ad=0.29   as=0.29   pd=2.58  ps=2.58       $ load diode, 1 uA
-xpas1 ga     pb     VDD    VDD    sky130_fd_pr__pfet_01v8     w=8     l=1    nf=2  ad=1.16   as=2.32   pd=8.58  ps=17.16      $ takes 3.5 of the 5 uA
-xpas2 gb     pb     VDD    VDD    sky130_fd_pr__pfet_01v8     w=8     l=1    nf=2  ad=1.16   as=2.32   pd=8.58  ps=17.16      $ takes 3.5 of the 5 uA
+xpa1  ga     ga     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=0.5        ad=0.29   as=0.29   pd=2.58  ps=2.58       $ load diode, 2 uA
+xpa2  gb     gb     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=0.5        ad=0.29   as=0.29   pd=2.58  ps=2.58       $ load diode, 2 uA
+xpas1 ga     pb     VDD    VDD    sky130_fd_pr__pfet_01v8     w=16    l=1    nf=4  ad=2.32   as=3.48   pd=17.16 ps=25.74      $ takes about 7 of the 9 uA
+xpas2 gb     pb     VDD    VDD    sky130_fd_pr__pfet_01v8     w=16    l=1    nf=4  ad=2.32   as=3.48   pd=17.16 ps=25.74      $ takes about 7 of the 9 uA
 xpam  ha     ga     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=0.5        ad=0.29   as=0.29   pd=2.58  ps=2.58       $ copies the sense-side diode
 xnam  ha     ha     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=0.5        ad=0.145  as=0.145  pd=1.58  ps=1.58       $ turns it to the nfet side
-xpao  VBN    gb     VDD    VDD    sky130_fd_pr__pfet_01v8     w=28    l=0.5  nf=28 ad=4.06   as=4.35   pd=36.12 ps=38.7       $ pull-up, 28 diode fingers, 38 uA
-xnao  VBN    ha     VSS    VSS    sky130_fd_pr__nfet_01v8     w=14    l=0.5  nf=28 ad=2.03   as=2.175  pd=22.12 ps=23.7       $ pull-down, 28 diode fingers, 38 uA
+xpao  VBN    gb     VDD    VDD    sky130_fd_pr__pfet_01v8     w=28    l=0.5  nf=28 ad=4.06   as=4.35   pd=36.12 ps=38.7       $ pull-up, 28 diode fingers, 52 uA
+xnao  VBN    ha     VSS    VSS    sky130_fd_pr__nfet_01v8     w=14    l=0.5  nf=28 ad=2.03   as=2.175  pd=22.12 ps=23.7       $ pull-down, 28 diode fingers, 52 uA
 
 * ------------------------------------------------------------------------------
 * VBP regulator
@@ -149,21 +152,21 @@ xnao  VBN    ha     VSS    VSS    sky130_fd_pr__nfet_01v8     w=14    l=0.5  nf=
 * The mirror image of the VBN regulator. The pair is of minimum length and
 * sits in its own well, because the pfet threshold rises steeply with l and
 * the tail must keep its headroom at 1.62 V and the slow cold corner. Its
-* steal sources copy one tail finger, so that the 1 uA left in each diode
-* does not depend on the ratio of pfet to nfet currents.
-xpbt  tp     pb     VDD    VDD    sky130_fd_pr__pfet_01v8     w=20    l=1    nf=5  ad=2.32   as=3.48   pd=17.16 ps=25.74      $ 5 reference fingers, 9 uA tail
+* steal sources copy one tail finger, so that the half finger left in each
+* diode does not depend on the ratio of pfet to nfet currents.
+xpbt  tp     pb     VDD    VDD    sky130_fd_pr__pfet_01v8     w=36    l=1    nf=9  ad=4.64   as=5.8    pd=34.32 ps=42.9       $ 9 reference fingers, 16 uA tail
 xpbc  sr     pb     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=1          ad=1.16   as=1.16   pd=8.58  ps=8.58       $ one reference finger
 xnbc  sr     sr     VSS    VSS    sky130_fd_pr__nfet_01v8     w=2     l=2          ad=0.58   as=0.58   pd=4.58  ps=4.58       $ copy diode, so that the steal follows the tail
 xpb1  ka     VBP    tp     tp     sky130_fd_pr__pfet_01v8     w=40    l=0.15 nf=4  ad=5.8    as=8.7    pd=41.16 ps=61.74      $ sense side, short for a low threshold
 xpb2  kb     vbpr   tp     tp     sky130_fd_pr__pfet_01v8     w=40    l=0.15 nf=4  ad=5.8    as=8.7    pd=41.16 ps=61.74      $ reference side, as the sense side
-xnb1  ka     ka     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=0.5        ad=0.145  as=0.145  pd=1.58  ps=1.58       $ load diode, 1 uA
-xnb2  kb     kb     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=0.5        ad=0.145  as=0.145  pd=1.58  ps=1.58       $ load diode, 1 uA
-xnbs1 ka     sr     VSS    VSS    sky130_fd_pr__nfet_01v8     w=4     l=2    nf=2  ad=0.58   as=1.16   pd=4.58  ps=9.16       $ 2 copy fingers, 40% of the tail
-xnbs2 kb     sr     VSS    VSS    sky130_fd_pr__nfet_01v8     w=4     l=2    nf=2  ad=0.58   as=1.16   pd=4.58  ps=9.16       $ 2 copy fingers, 40% of the tail
+xnb1  ka     ka     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=0.5        ad=0.145  as=0.145  pd=1.58  ps=1.58       $ load diode, 0.7 uA
+xnb2  kb     kb     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=0.5        ad=0.145  as=0.145  pd=1.58  ps=1.58       $ load diode, 0.7 uA
+xnbs1 ka     sr     VSS    VSS    sky130_fd_pr__nfet_01v8     w=8     l=2    nf=4  ad=1.16   as=1.74   pd=9.16  ps=13.74      $ 4 copy fingers, 44% of the tail
+xnbs2 kb     sr     VSS    VSS    sky130_fd_pr__nfet_01v8     w=8     l=2    nf=4  ad=1.16   as=1.74   pd=9.16  ps=13.74      $ 4 copy fingers, 44% of the tail
 xnbm  ma     ka     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=0.5        ad=0.145  as=0.145  pd=1.58  ps=1.58       $ copies the sense-side diode
 xpbm  ma     ma     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=0.5        ad=0.29   as=0.29   pd=2.58  ps=2.58       $ turns it to the pfet side
-xnbo  VBP    kb     VSS    VSS    sky130_fd_pr__nfet_01v8     w=16    l=0.5  nf=32 ad=2.32   as=2.465  pd=25.28 ps=26.86      $ pull-down, 32 diode fingers, 25 uA
-xpbo  VBP    ma     VDD    VDD    sky130_fd_pr__pfet_01v8     w=32    l=0.5  nf=32 ad=4.64   as=4.93   pd=41.28 ps=43.86      $ pull-up, 32 diode fingers, 25 uA
+xnbo  VBP    kb     VSS    VSS    sky130_fd_pr__nfet_01v8     w=16    l=0.5  nf=32 ad=2.32   as=2.465  pd=25.28 ps=26.86      $ pull-down, 32 diode fingers, 22 uA
+xpbo  VBP    ma     VDD    VDD    sky130_fd_pr__pfet_01v8     w=32    l=0.5  nf=32 ad=4.64   as=4.93   pd=41.28 ps=43.86      $ pull-up, 32 diode fingers, 22 uA
 
 * ------------------------------------------------------------------------------
 * Driver bias
