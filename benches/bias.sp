@@ -4,6 +4,9 @@
 * bias.sp  line rails in ring mode and over uneven PRF launches
 * ==============================================================================
 .include "spice/stage_array.spice"
+
+* Against reltol 1e-4 and a 5 ps step at tt, reltol 1e-3 and a 500 ps step moved
+* the held rails by at most 2 uV and the kick by 3%, for a sixth of the CPU time.
 .option reltol=1e-3 klu
 
 * CH=1, RANGE=1, code 64. One wave and its reset, the ring closed until
