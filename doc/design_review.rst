@@ -161,11 +161,13 @@ test or run that covers it. Figures come from the runs named in the design failu
      - The line's rails move with the ring's own activity, so the ring period ramps while it is
        measured.
      - Breaks ring and cal rows
-     - Not fixed yet. Split with ideal rail sources (design failure note 26): VBN rose 7.5 mV
-       while a launch wave ran and sat 4.9 mV low in ring mode, worth about 1% of t_d. The
-       calibration bench prints the ring drift, the split of the ring error into line timing
-       and shaping, and the rails in ring mode and ahead of the pulse.
-     - Ring drift, split and rail figures of the cal bench; ring rows (pending).
+     - Partly fixed. A regulator on each rail (note 39) holds the settled rails in ring mode
+       and ahead of a launch at PRF rate within 16.5 to 25 uV at every corner, against 50 uV.
+       Each launch wave still kicks both rails by millivolts (G2). The calibration bench
+       prints the ring drift, the split of the ring error into line timing and shaping, and
+       the rails in ring mode and ahead of the pulse.
+     - bias_vbn_hold, bias_vbp_hold and the bias_loop rows; ring drift, split and rail figures
+       of the cal bench; ring rows (pending).
    * - F2
      - The control bench drove R's enables into 20 fF, so R could still drive N0 when the pass gate
        opened.
@@ -390,9 +392,10 @@ numbers are first-principles estimates.
      - The regulators leave the launch wave's own kick, about 0.2% of t_d at tt, which alone
        uses the ring row's 2000 ppm.
      - Breaks ring rows
-     - Open. More decoupling sized from the kick charge, or a stage that draws no net charge
-       from the rails on an edge.
-     - Ring rows; rail figures of the cal bench.
+     - Open after three attempts (note 38). The bias bench prints the kick between T1 and T16:
+       2.2 to 3.0 mV on VBN and 1.4 to 3.0 mV on VBP, 6900 to 15000 ppm of t_d at its peak.
+       Doubled decoupling halved it, so 300 ppm would take about 400 pF a rail.
+     - Ring rows; kick figures of the bias bench; rail figures of the cal bench.
    * - G3
      - A hold pfet cannot pull a plate under a node that rests low below its threshold, so
        half the plates keep charge.
@@ -422,14 +425,19 @@ numbers are first-principles estimates.
      - Rail recovery after a kick depends on the pulse spacing, so the centre frequency could
        wander with the data.
      - Calibrated-frequency row
-     - Open.
-     - A run with uneven pulse spacing, centroid of each pulse.
+     - Measured, not fixed. The bias bench launches at 60, 60, 40 and 90 ns spacing and prints
+       the rail ahead of each: the spread is 368 to 641 ppm of t_d, the 40 ns launch being the
+       outlier, mostly through VBP. No row holds it yet (rails_activity).
+     - Rail at each launch of the bias bench.
    * - G8
      - The regulators' 88 uA is never gated, stability is shown only at the supply and
        temperature ends, and a minimum-length pair's offset shifts the stage.
      - Energy, stability, bank range
-     - Open, with F15.
-     - Energy rows; loop-gain and step runs at every corner; mismatch of the chosen code.
+     - Partly fixed. The regulators add 104 to 125 uA, never gated (bias_gating). Phase margin
+       is a row at the five corners, whose outer four are the supply and temperature ends (61
+       to 79 degrees), with a kick-undershoot row each. Each rail sits -2.1 to +3.4 mV off its
+       reference diode, which ring and pulse share, so it costs trim range only.
+     - Energy rows; bias_loop rows; mismatch of the chosen code (not built).
 
 6. Review of a switched bias for the return stage
 =================================================

@@ -686,3 +686,60 @@ Cause
 Fix
    The hop_spread row sums the extracted capacitors instead of simulating. For the whole-circuit
    benches a reduced extracted netlist (fingers and parallel capacitors merged) is being tried.
+
+37. Bias bench: 13.5 to 22 CPU-minutes a corner
+===============================================
+
+Symptom
+   The regulator proposal's bias bench (150 ns of ring mode, three PRF windows, reltol 1e-4, a
+   100 ps step) cost 998 CPU-seconds at tt with the 25-stage array.
+
+Cause
+   Ring mode costs about 4 CPU-seconds a simulated ns there, and the rails need about 100 ns
+   after ring entry, because the entry kick (-3.5 mV on VBN and +0.85 mV on VBP at tt) decays
+   with loop time constants of 14 and 18 ns.
+
+Fix
+   reltol 1e-3, a 500 ps step and 110 ns of ring mode. Against reltol 1e-4 and 5 ps at tt the
+   held rails moved by at most 2 uV and the kick by 3%. The settled ring window is two halves
+   of two whole ring periods, and the pulse-mode state is a launch 60 ns after the last,
+   checked against the one before. The bench takes 3.9 to 7.5 CPU-minutes a corner, still
+   over the 4 minutes aimed at, and the VBP ring halves still differ by 6.3 and 7.6 uV at
+   ss_cold and ss_hot_low.
+
+38. Rails: the launch wave's own kick
+=====================================
+
+Symptom
+   From rest at tt the mean hop from T1 to T16 was 138.28 ps on the regulated rails and
+   138.85 ps with the rails held by 1 uF, 4120 ppm fast. VBN swung from +1.5 to -2.2 mV and VBP
+   from -1.9 to +0.4 mV inside the wave.
+
+Cause
+   Each stage's edge couples its starving drains into the rails, and each wave leaves about
+   -1.1 mV on VBN and +0.45 mV on VBP. The loops (5 to 26 MHz) cannot follow, so only the
+   decoupling holds it. A further +5.3 mV on VBN and -2.6 mV on VBP at each launch comes from
+   the entry stages ED and EB, which the converter drives with slow edges (about 0.35 ns).
+
+Fix
+   Open after three attempts on copies at tt. Doubled decoupling (20 and 40 pF) gave a mean
+   hop -2506 ppm and a peak -6026 ppm, so 300 ppm would need about 400 pF a rail. 20 pF from
+   VBN to VBP, whose kicks have opposite signs, gave -3700 ppm and couples VDD steps into VBN.
+   25 fF a stage from each rail to the other polarity's starving drains made it worse (peak
+   -12665 ppm).
+
+39. Rails: VBN hold missed at ff_hot and ss_hot_low
+===================================================
+
+Symptom
+   With the proposal's regulators, a launch 60 ns after the last sat 70.2 uV (ff_hot) and
+   56 uV (ss_hot_low) from ring mode on VBN, and 50.5 uV on VBP at ff_hot.
+
+Cause
+   The charge each wave leaves decays at 10 MHz on VBN and 4.6 MHz on VBP, so tens of uV are
+   still there 55 ns after the reset wave. After 90 ns the rails were within 27 and 2.5 uV.
+
+Fix
+   The regulators' pair tails went from 10 to 18 uA and from 9 to 16 uA. The bias bench reads
+   16.5 to 25 uV on VBN and 1.8 to 24 uV on VBP at the five corners, with phase margins of 61
+   to 79 degrees and 25 uA more current at tt.
