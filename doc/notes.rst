@@ -457,18 +457,18 @@ Cause
    +3.7 mV with the wave and -6.3 mV in ring mode.
 
 Fix
-   Not in the product yet. A regulator on each rail, on a copy of the bias cell, holds VBN
+   A regulator on each rail is now in the bias cell (note 39). On a copy it first held VBN
    and VBP from reference nodes set by the diode stacks (a differential pair, a push-pull
    output copying the diode 28 and 32 times, 10 and 20 pF of decoupling, at least 67 degrees
    of phase margin at both supply and temperature ends in an AC bench). With it the first
-   wave came within 2040 ppm of the settled ring at tt, against 32400 ppm with the present
+   wave came within 2040 ppm of the settled ring at tt, against 32400 ppm with the first
    cell, and a bias bench with the array running held VBP within 40 uV and VBN within 41 to
    68.6 uV between settled ring mode and PRF-rate launches, against a 50 uV row at each rail
    (`signoff sim` of that bench on the copy, 2026-12-21). With ideal rails t_d moved by -0.35
    ppm per uV of VBN and +4.75 ppm per uV of VBP. The regulators add about 88 uA that is never
    gated, the launch wave's own kick (about 5 mV on VBN) is held only by the decoupling, and
-   that bias bench costs 13.5 to 22 CPU-minutes a corner. The change waits for a review and
-   for whole-circuit runs. The plate part is note 28.
+   that bias bench cost 13.5 to 22 CPU-minutes a corner (note 37). The launch kick is note 38
+   and the plate part note 28.
 
 27. BPSK: one shared entry stage put the inserted delay short
 =============================================================
