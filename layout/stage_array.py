@@ -72,15 +72,26 @@ def via3(cell, x, y):
 # ------------------------------------------------------------------------------
 # Fingers stand vertically with the diffusion top at y = 0. Sources are joined
 # below on met1, drains above, and the gates by a poly bar above the drain bar.
+# A split device takes its sources on met1 over the lower half of each finger
+# and its drains over the upper half, so that the two met1 combs never run
+# side by side. Li carries half a finger, which adds a few ohms in series with
+# a starving device.
 SD = 0.36
 devices = {}
 
 
-def transistor(width, length, fingers):
-    key = (width, length, fingers)
+def mcon_column(cell, centre, low, high):
+    count = max(1, int((high - low - 0.31) / 0.36 + 1e-6) + 1)
+    start = round((low + (high - low - (0.17 + (count - 1) * 0.36)) / 2) * 200) / 200
+    for k in range(count):
+        box(cell, "mcon", centre - 0.085, start + k * 0.36, centre + 0.085, start + k * 0.36 + 0.17)
+
+
+def transistor(width, length, fingers, split=False):
+    key = (width, length, fingers, split)
     if key in devices:
         return devices[key]
-    cell = layout.create_cell(f"mos_w{nm(width)}_l{nm(length)}_f{fingers}")
+    cell = layout.create_cell(f"mos_w{nm(width)}_l{nm(length)}_f{fingers}" + ("_split" if split else ""))
     finger = width / fingers
     pitch = length + SD
     right = fingers * pitch + SD
@@ -90,19 +101,20 @@ def transistor(width, length, fingers):
     count = max(1, int((finger - 0.12 + 0.17) / 0.34 + 1e-6))
     start = -finger + (finger - (2 * count - 1) * 0.17) / 2
     li_bottom, li_top = start - 0.08, start + (2 * count - 1) * 0.17 + 0.08
-    mcons = max(1, int((li_top - li_bottom - 0.29) / 0.36 + 1e-6) + 1)
-    mcon_start = li_bottom + (li_top - li_bottom - (0.17 + (mcons - 1) * 0.36)) / 2
+    middle = -finger / 2
     centres = [j * pitch + SD / 2 for j in range(fingers + 1)]
     for j, centre in enumerate(centres):
         for k in range(count):
             box(cell, "licon", centre - 0.085, start + 2 * k * 0.17, centre + 0.085, start + (2 * k + 1) * 0.17)
         box(cell, "li", centre - 0.085, li_bottom, centre + 0.085, li_top)
-        for k in range(mcons):
-            box(cell, "mcon", centre - 0.085, mcon_start + k * 0.36, centre + 0.085, mcon_start + k * 0.36 + 0.17)
         if j % 2 == 0:
-            box(cell, "met1", centre - 0.115, -finger - 0.45, centre + 0.115, li_top)
+            top = middle if split else li_top
+            box(cell, "met1", centre - 0.115, -finger - 0.45, centre + 0.115, top)
+            mcon_column(cell, centre, li_bottom, min(top, li_top))
         else:
-            box(cell, "met1", centre - 0.115, li_bottom, centre + 0.115, 0.45)
+            bottom = middle if split else li_bottom
+            box(cell, "met1", centre - 0.115, bottom, centre + 0.115, 0.45)
+            mcon_column(cell, centre, max(bottom, li_bottom), li_top)
     sources = centres[0::2]
     drains = centres[1::2]
     box(cell, "met1", -0.75, -finger - 0.75, sources[-1] + 0.115, -finger - 0.45)
@@ -135,11 +147,12 @@ def transistor(width, length, fingers):
 # its nodes like every other hop. Nets are named for the P half, and the N half
 # swaps P and N. OUTX carries the other half's output to the regeneration gates.
 # name, width, length, fingers, drain, gate, source
-NMOS = [(f"s{bit}", width, 0.15, 1, f"X{bit}", f"C{bit}", "VSS")
-        for bit, width in enumerate([0.84, 0.42, 0.42, 0.65, 1.3, 2.6, 5.2])] + [
+NMOS = [
     ("ne", 16, 0.15, 4, "S", "OE", "VSS"),
     ("ns", 96, 0.5, 8, "A", "VBN", "S"),
     ("nr", 24, 0.5, 2, "C", "VBN", "S"),
+] + [(f"s{bit}", width, 0.15, 1, f"X{bit}", f"C{bit}", "VSS")
+     for bit, width in enumerate([0.84, 0.42, 0.42, 0.65, 1.3, 2.6, 5.2])] + [
     ("nq", 2.25, 0.15, 1, "OUT", "OUTX", "C"),
     ("nw", 9, 0.15, 2, "OUT", "IN", "A"),
     ("nt", 0.42, 0.15, 1, "E", "OUT", "VSS"),
@@ -155,18 +168,27 @@ PMOS = [
     ("pu", 1.68, 0.15, 1, "TAP", "E", "VDD"),
 ]
 
-# channel tracks, bottom to top; quiet tracks separate the line nets
-TRACKS = ([f"X{bit}" for bit in range(7)] + [f"C{bit}" for bit in range(7)]
-          + ["VSSt", "OE", "S", "A", "C", "E", "RING_OE", "IN", "VBN", "OUT", "RING_OEB",
-             "OUTX", "OUTX_N", "VBP", "TAP", "T", "B", "D", "OEB", "VDDt"])
+# Channel tracks, bottom to top. The line nets of the P row take the top, next
+# to the bank and the edge where the hops arrive, and those of the N row (the
+# _L tracks) the bottom, so that the strips alone cross the channel. Quiet
+# tracks and empty slots separate the line nets.
+LOCAL = {"OUT": "OUT_L", "IN": "IN_L", "OUTX": "OUTX_L"}
+OTHER = {"OUTX": "OUTX_N", "OUTX_L": "OUTX_N_L"}
+TRACKS = (["OUT_L", "", "IN_L", "", "OUTX_L", "", "OUTX_N_L", ""]
+          + [f"X{bit}" for bit in range(7)] + [f"C{bit}" for bit in range(7)]
+          + ["VSSt", "OE", "S", "A", "C", "E", "TAP", "VBN", "RING_OE", "RING_OEB", "VBP",
+             "T", "B", "D", "OEB", "VDDt", "", "IN", "", "OUT", "", "OUTX", "", "OUTX_N"])
 SHARED = {f"C{bit}" for bit in range(7)} | {"VBN", "VBP", "RING_OE", "RING_OEB"}
-TRACK_PITCH = 0.6
+TRACK_PITCH = 0.5
 
 # strips leave the cell at both edges, mirrored about its centre
-STRIP_OFFSET = {"IN": 0.8, "OUT": 2.4, "TAP": 4.0, "SUPPLY": 5.6}
+STRIP_OFFSET = {"IN": 1.0, "OUT": 3.2, "TAP": 5.0, "SUPPLY": 6.6}
 TIE_X = {"OE": 1.45, "OEB": 1.95}
 
-# bank geometry, in a frame with rows growing away from the channel
+# Bank geometry, in a frame with rows growing away from the channel. The bank
+# lies over the P row beside the strips. Each bit leaves one plate on met2
+# under the bank and drops on met3 outside it, because the kit keeps other
+# met3 1.34 um from a MIM plate.
 PITCH_X, PITCH_Y = 2.58, 3.4
 BANK_ROWS = [
     [("parallel", 6, range(0, 8))],
@@ -174,32 +196,26 @@ BANK_ROWS = [
     [("series", 1, range(0, 4)), ("parallel", 5, range(4, 8))],
     [("series", 2, range(0, 2)), ("parallel", 3, range(2, 3)), ("parallel", 4, range(3, 5))],
 ]
-LANES = {6: (0, 0), 0: (7, 0), 1: (3, 0), 5: (4, 0), 2: (1, 0), 3: (2, 0), 4: (3, 1)}
-BANK_EDGE = 22.5
+# Bit: plate column, height of its met2 run above the row. Lanes go out in
+# the order given, so that no run passes a higher run's via.
+LANE_START = {6: (7, 1.9), 0: (7, 1.9), 1: (3, 2.35), 5: (7, 1.9), 2: (1, 2.8), 3: (2, 2.35), 4: (4, 1.9)}
+LANE_ORDER = [6, 0, 5, 1, 4, 3, 2]
+LANE_X = 7 * PITCH_X + 1.28 + 1.5
+LANE_PITCH = 0.7
+BANK_GAP = 8.2
 
 Y_NMOS = 14.0
 Y_TRACK0 = Y_NMOS + 1.9
-track_y = {net: Y_TRACK0 + i * TRACK_PITCH for i, net in enumerate(TRACKS)}
+track_y = {net: Y_TRACK0 + i * TRACK_PITCH for i, net in enumerate(TRACKS) if net}
 CHANNEL_TOP = track_y[TRACKS[-1]] + 0.16
 Y_PMOS = CHANNEL_TOP + 1.75
 Y_BANK = CHANNEL_TOP + 1.0
 HEIGHT = max(Y_PMOS + 10.0, Y_BANK + 3 * PITCH_Y + 3.0)
 
 
-def bank_lanes():
-    lanes = []
-    for row, groups in enumerate(BANK_ROWS):
-        for kind, bit, columns in groups:
-            columns = list(columns)
-            column = columns[-1] if kind == "series" else columns[0]
-            gap, lane = LANES[bit]
-            lanes.append((bit, row, column, BANK_EDGE - (gap * PITCH_X + 1.63 + 0.6 * lane)))
-    return lanes
-
-
 def half_layout():
     """Places the P half's devices and returns them with the stubs."""
-    obstacles = [(x, track_y[f"X{bit}"] - 0.16, 99.0) for bit, row, column, x in bank_lanes()]
+    obstacles = []
     placed, stubs = [], []
 
     def fits(origin, t, terminals, row):
@@ -213,11 +229,19 @@ def half_layout():
                     return False
         return True
 
-    for row, devices_row, start, y in (("n", NMOS, 2.6, Y_NMOS), ("p", PMOS, BANK_EDGE + 2.2, Y_PMOS)):
-        cursor = start
+    # The P row ends where the N row does, so that both rows' output devices
+    # sit beside the strips.
+    cursor = 2.6
+    for row, devices_row in (("n", NMOS), ("p", PMOS)):
+        if row == "p":
+            sizes = [transistor(*device[1:4], device[4] == "OUT")[1] for device in PMOS]
+            length = sum(t["right"] - t["left"] + 0.2 for t in sizes)
+            cursor = max(2.6, cursor - length)
         for name, width, length, fingers, drain, gate, source in devices_row:
-            device, t = transistor(width, length, fingers)
+            device, t = transistor(width, length, fingers, drain == "OUT")
             terminals = ((drain, "d"), (gate, "g"), (source, "s"))
+            if row == "n":
+                terminals = tuple((LOCAL.get(net, net), key) for net, key in terminals)
             origin = cursor - t["left"]
             while not fits(origin, t, terminals, row):
                 origin += 0.05
@@ -231,8 +255,8 @@ def half_layout():
                     y_dev = Y_PMOS - t[key][1]
                     span = (y_dev, HEIGHT - 1.0) if net == "VDD" else (track_y[net] - 0.16, y_dev)
                 stubs.append((x, span, None if net in ("VSS", "VDD") else net))
-                if net == "OUTX":
-                    reach = track_y["OUTX_N"] - track_y["OUTX"]
+                if net in OTHER:
+                    reach = track_y[OTHER[net]] - track_y[net]
                     span = (span[0], span[1] + reach) if row == "n" else (span[0], span[1])
                 if net not in ("VSS", "VDD"):
                     obstacles.append((x, span[0], span[1]))
@@ -246,7 +270,7 @@ def draw_stage():
     placed, stubs, right = half_layout()
     centre = right + 0.3
     width = 2 * centre
-    spans = {(net, side): [] for net in TRACKS for side in "pn"}
+    spans = {(net, side): [] for net in track_y for side in "pn"}
 
     for side in "pn":
         def X(x):
@@ -256,9 +280,9 @@ def draw_stage():
             place(cell, device, X(origin), Y_NMOS if row == "n" else Y_PMOS,
                   mirror=(row == "p"), flip=(side == "n"))
         for x, (low, high), net in stubs:
-            if net == "OUTX" and side == "n":
-                net = "OUTX_N"
-                if abs(high - track_y["OUTX"] - 0.16) < 1e-6:
+            if net in OTHER and side == "n":
+                net, own = OTHER[net], net
+                if abs(high - track_y[own] - 0.16) < 1e-6:
                     high = track_y[net] + 0.16
                 else:
                     low = track_y[net] - 0.16
@@ -267,23 +291,25 @@ def draw_stage():
                 via1(cell, X(x), track_y[net])
                 spans[(net, side)].append(X(x))
 
-        # strips, output to its bank and to the other half's regeneration
+        # The line strips join their N row and P row tracks and run on to the
+        # edge that faces the hops, the tap strip to the outer edge. The output
+        # strip also takes the other half's regeneration gates and the bank's
+        # row buses.
         for net in ("IN", "OUT", "TAP"):
             x = X(centre - STRIP_OFFSET[net])
-            box(cell, "met3", x - 0.2, 0, x + 0.2, HEIGHT)
-            via2(cell, x, track_y[net])
-            spans[(net, side)].append(x)
+            joined = [net] if net == "TAP" else [net, LOCAL[net]]
+            low, high = (0, track_y[net] + 0.2) if net == "TAP" else (track_y[LOCAL[net]] - 0.2, HEIGHT)
+            box(cell, "met3", x - 0.2, low, x + 0.2, high)
+            for track in joined:
+                via2(cell, x, track_y[track])
+                spans[(track, side)].append(x)
         other = width - X(centre - STRIP_OFFSET["OUT"])
-        outx = "OUTX" if side == "p" else "OUTX_N"
-        via2(cell, other, track_y[outx])
-        spans[(outx, side)].append(other)
-        draw_bank(cell, X(BANK_EDGE), -1 if side == "p" else 1, spans, side)
-        stack = X(BANK_EDGE + 1.5)
-        via2(cell, stack, track_y["OUT"])
-        via3(cell, stack, track_y["OUT"])
-        spans[("OUT", side)].append(stack)
-        box(cell, "met4", stack - 0.15, track_y["OUT"] - 0.25, stack + 0.15,
-            Y_BANK + (len(BANK_ROWS) - 1) * PITCH_Y - 0.3)
+        for outx in ("OUTX", "OUTX_L"):
+            track = outx if side == "p" else OTHER[outx]
+            via2(cell, other, track_y[track])
+            spans[(track, side)].append(other)
+        draw_bank(cell, X(centre - BANK_GAP), -1 if side == "p" else 1, spans, side,
+                  STRIP_OFFSET["OUT"] - BANK_GAP)
 
     # supply strips for the tap loads
     for net, y, offset in (("VSS", 0.5, -1), ("VDD", HEIGHT - 0.5, 1)):
@@ -337,7 +363,7 @@ def draw_stage():
     return cell, width
 
 
-def draw_bank(cell, x0, sign, spans, side):
+def draw_bank(cell, x0, sign, spans, side, strip):
     def rect(layer, x1, y1, x2, y2):
         box(cell, layer, x0 + sign * x1, Y_BANK + y1, x0 + sign * x2, Y_BANK + y2)
 
@@ -352,7 +378,7 @@ def draw_bank(cell, x0, sign, spans, side):
                 rect("capm", left + 0.14, base + 0.14, left + 1.14, base + 1.14)
                 rect("via3", left + 0.54, base + 0.54, left + 0.74, base + 0.74)
                 if kind == "parallel" or i == 0:
-                    rect("met4", left + 0.44, base - 0.6, left + 0.84, base + 0.84)
+                    rect("met4", left + 0.44, base - 0.45, left + 0.84, base + 0.84)
                     bus_end = max(bus_end, left + 0.84)
                 if kind == "parallel" and len(columns) > 1:
                     rect("via3", left + 0.14, base + 1.4, left + 0.34, base + 1.6)
@@ -367,19 +393,21 @@ def draw_bank(cell, x0, sign, spans, side):
                      columns[-1] * PITCH_X + 0.405, base + 2.5)
 
             # bottom plate down to its switch
-            column = columns[-1] if kind == "series" else columns[0]
-            gap, lane = LANES[bit]
-            lane_x = gap * PITCH_X + 1.63 + 0.6 * lane
+            column, run = LANE_START[bit]
             stack_x = column * PITCH_X + 1.04
-            rect("via1", stack_x - 0.075, base + 1.425, stack_x + 0.075, base + 1.575)
+            lane_x = LANE_X + LANE_PITCH * LANE_ORDER.index(bit)
             rect("via2", stack_x - 0.1, base + 1.4, stack_x + 0.1, base + 1.6)
-            rect("met2", stack_x - 0.185, base + 1.315, stack_x + 0.185, base + 1.685)
-            rect("met1", stack_x - 0.185, base + 1.35, lane_x + 0.15, base + 1.65)
+            rect("met2", stack_x - 0.185, base + 1.315, stack_x + 0.185, base + run + 0.1)
+            rect("met2", stack_x - 0.1, base + run - 0.1, lane_x + 0.1, base + run + 0.1)
+            via2(cell, x0 + sign * lane_x, Y_BANK + base + run)
             net = f"X{bit}"
-            rect("met1", lane_x - 0.15, track_y[net] - 0.16 - Y_BANK, lane_x + 0.15, base + 1.65)
-            via1(cell, x0 + sign * lane_x, track_y[net])
+            rect("met3", lane_x - 0.15, track_y[net] - Y_BANK, lane_x + 0.15, base + run)
+            via2(cell, x0 + sign * lane_x, track_y[net])
             spans[(net, side)].append(x0 + sign * lane_x)
-        rect("met4", -1.65, base - 0.6, bus_end, base - 0.3)
+
+        # row bus to the output strip
+        rect("met4", strip - 0.25, base - 0.45, bus_end, base - 0.15)
+        via3(cell, x0 + sign * strip, Y_BANK + base - 0.3)
 
 
 # ------------------------------------------------------------------------------
@@ -443,6 +471,8 @@ def draw_tap_load(strips):
 # Array
 # ------------------------------------------------------------------------------
 # Row A runs left to right and row B, shifted by half a stage, right to left.
+# Row A is mirrored, so that both rows turn the stage's top edge, where the
+# line strips end, to the channel between them.
 # Every ring hop leaves its stage's OUT strips, crosses the channel between
 # the rows and enters the next stage's IN strips. Dead-end stubs give every hop
 # wire of one polarity the same met2 run and met3 drop, so the turn and the
@@ -453,17 +483,19 @@ RING = ["L0"] + [f"T{k}" for k in range(1, 17)] + ["R"]
 OFF_RING = ["ED", "D", "DD", "E1", "EB", "B", "E2"]
 CROSSED = {"R", "ED", "EB", "B"}
 GLOBAL_COLUMNS = ["VDD", "VSS", "VBP", "VBN"] + [f"C{bit}" for bit in range(7)] + ["RING_OE", "RING_OEB"]
-HOP_PITCH = 3.0
+HOP_PITCH = 1.5
 
 
 def draw_array():
     stage, width = draw_stage()
     centre = width / 2
-    strips = {"INP": centre - 0.8, "INN": centre + 0.8, "OUTP": centre - 2.4, "OUTN": centre + 2.4,
-              "TAPP": centre - 4.0, "TAPN": centre + 4.0, "VSS": centre - 5.6, "VDD": centre + 5.6}
+    strips = {}
+    for net, offset in STRIP_OFFSET.items():
+        low, high = ("VSS", "VDD") if net == "SUPPLY" else (net + "P", net + "N")
+        strips[low], strips[high] = centre - offset, centre + offset
     tap_load = draw_tap_load(strips)
     top = layout.create_cell("stage_array")
-    channel = 40.0
+    channel = 24.0
     y_a = HEIGHT + channel
     middle = HEIGHT + channel / 2 - 1.5
     where = {}
@@ -472,10 +504,13 @@ def draw_array():
     for column, name in enumerate(ROW_B):
         where[name] = ((column + 0.5) * width, 0.0, "B")
     for name, (x, y, row) in where.items():
-        place(top, stage, x, y)
-        tie(top, x, y, name == "R")
+        place(top, stage, x, y + HEIGHT if row == "A" else y, mirror=(row == "A"))
+        tie(top, x, y, row, name == "R")
         if name in OFF_RING:
-            place(top, tap_load, x, y + HEIGHT if row == "A" else y - TAP_LOAD_HEIGHT)
+            if row == "A":
+                place(top, tap_load, x, y + HEIGHT + TAP_LOAD_HEIGHT, mirror=True)
+            else:
+                place(top, tap_load, x, y - TAP_LOAD_HEIGHT)
 
     # Ring hops alternate between two track pairs of their row, so that each
     # sees the same neighbours. A short run continues past its IN strip, and a
@@ -514,9 +549,9 @@ def draw_array():
         assert not any(low < b and a < high for a, b in taken.get((zone, slot), [])), (source, polarity)
         taken.setdefault((zone, slot), []).append((low, high))
         if zone == "A":
-            track = y_a - 3.0 - slot * HOP_PITCH
+            track = y_a - HOP_PITCH - slot * HOP_PITCH
         elif zone == "B":
-            track = HEIGHT + 3.0 + slot * HOP_PITCH
+            track = HEIGHT + HOP_PITCH + slot * HOP_PITCH
         else:
             track = middle + slot * HOP_PITCH
         drop = abs(start - track) + abs(track - end)
@@ -530,7 +565,7 @@ def draw_array():
         if k:
             label(top, "met2", (out_x + in_x) / 2, track, f"N{k}{into}")
 
-    input_wires(top, where, strips, middle - 3 * HOP_PITCH)
+    input_wires(top, where, strips, middle - HOP_PITCH)
     for name in ("E1", "E2"):
         x, y, row = where[name]
         edge = y if row == "A" else y + HEIGHT
@@ -559,13 +594,18 @@ def wire(cell, out_x, start, overshoot, track, in_x, far_x, end, undershoot):
     box(cell, "met2", min(out_x, far_x) - 0.2, track - 0.16, max(out_x, far_x) + 0.2, track + 0.16)
 
 
-def tie(cell, x, y, ring):
+def row_y(y, row, local):
+    """Places a stage's own height in the array, row A being mirrored."""
+    return y + HEIGHT - local if row == "A" else y + local
+
+
+def tie(cell, x, y, row, ring):
     for net, target in (("OE", "RING_OE" if ring else "VDDt"), ("OEB", "RING_OEB" if ring else "VSSt")):
         tie_x = x + TIE_X[net]
-        low, high = sorted((track_y[net], track_y[target]))
-        box(cell, "met1", tie_x - 0.145, y + low - 0.16, tie_x + 0.145, y + high + 0.16)
-        via1(cell, tie_x, y + track_y[net])
-        via1(cell, tie_x, y + track_y[target])
+        low, high = sorted((row_y(y, row, track_y[net]), row_y(y, row, track_y[target])))
+        box(cell, "met1", tie_x - 0.145, low - 0.16, tie_x + 0.145, high + 0.16)
+        via1(cell, tie_x, row_y(y, row, track_y[net]))
+        via1(cell, tie_x, row_y(y, row, track_y[target]))
 
 
 def input_wires(cell, where, strips, level):
@@ -589,24 +629,24 @@ def globals_and_ports(cell, where, strips, width, y_a):
         x = -1.0 - 0.8 * i
         box(cell, "met3", x - 0.2, bottom, x + 0.2, top)
         label(cell, "met3", x, top - 0.3, net)
-        for row_x, row_y in ((0.0, y_a), (0.5 * width, 0.0)):
+        for row_x, bottom_y, row in ((0.0, y_a, "A"), (0.5 * width, 0.0, "B")):
             if net in ("VDD", "VSS"):
-                y = row_y + (0.5 if net == "VSS" else HEIGHT - 0.5)
+                y = row_y(bottom_y, row, 0.5 if net == "VSS" else HEIGHT - 0.5)
                 box(cell, "met1", x - 0.2, y - 0.5, row_x, y + 0.5)
                 via1(cell, x, y)
                 via2(cell, x, y)
             else:
-                y = row_y + track_y[net]
+                y = row_y(bottom_y, row, track_y[net])
                 box(cell, "met2", x - 0.2, y - 0.16, row_x, y + 0.16)
                 via2(cell, x, y)
 
-    # ring taps at the outer edges, line nodes for the mux at the top
+    # ring taps at the outer edges, line nodes for the mux at row A's inner edge
     for k, name in enumerate(RING):
         x, y, row = where[name]
         edge = y + HEIGHT - 0.3 if row == "A" else 0.3
         for polarity in "PN":
             label(cell, "met3", x + strips["TAP" + polarity], edge, f"TAP{k}{polarity}")
-    y = y_a + HEIGHT - 0.3
+    y = y_a + 0.3
     for polarity in "PN":
         label(cell, "met3", where["L0"][0] + strips["IN" + polarity], y, f"N0{polarity}")
         label(cell, "met3", where["D"][0] + strips["OUT" + polarity], y, f"D{polarity}")
