@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test pytest signoff layout plot demo stretch crossings clean
+.PHONY: all setup test pytest signoff layout extracted plot demo stretch crossings clean
 
 all: test
 
@@ -32,13 +32,21 @@ build/gds/stage_array.gds: layout/stage_array.py
 plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/stage_array.gds doc/stage_array.png
 
+# Magic's netlist of the array with parallel fingers and capacitors merged, which
+# the array's sign-off takes in place of Magic's own
+extracted: build/extracted/stage_array_reduced.spice
+
+build/extracted/stage_array_reduced.spice: build/gds/stage_array.gds layout/reduce.py
+	$(SIGNOFF) extract layout/magic_extract.toml stage_array
+	$(PYTHON) layout/reduce.py build/extracted/stage_array.spice $@
+
 # ------------------------------------------------------------------ tests
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout extracted
 	@test -f signoff/pending || { echo "signoff/pending is missing" >&2; exit 1; }
 	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
 	@for config in $(CONFIGS); do \

@@ -170,8 +170,8 @@ PMOS = [
 
 # Channel tracks, bottom to top. The line nets of the P row take the top, next
 # to the bank and the edge where the hops arrive, and those of the N row (the
-# _L tracks) the bottom, so that the strips alone cross the channel. Quiet
-# tracks and empty slots separate the line nets.
+# _L tracks) the bottom, so that the strips alone cross the channel. Empty
+# slots separate the line nets.
 LOCAL = {"OUT": "OUT_L", "IN": "IN_L", "OUTX": "OUTX_L"}
 OTHER = {"OUTX": "OUTX_N", "OUTX_L": "OUTX_N_L"}
 TRACKS = (["OUT_L", "", "IN_L", "", "OUTX_L", "", "OUTX_N_L", ""]
@@ -181,8 +181,8 @@ TRACKS = (["OUT_L", "", "IN_L", "", "OUTX_L", "", "OUTX_N_L", ""]
 SHARED = {f"C{bit}" for bit in range(7)} | {"VBN", "VBP", "RING_OE", "RING_OEB"}
 TRACK_PITCH = 0.5
 
-# strips leave the cell at both edges, mirrored about its centre
-STRIP_OFFSET = {"IN": 1.0, "OUT": 3.2, "TAP": 5.0, "SUPPLY": 6.6}
+# strips, mirrored about the stage's centre
+STRIP_OFFSET = {"IN": 1.4, "OUT": 3.8, "TAP": 5.6, "SUPPLY": 7.2}
 TIE_X = {"OE": 1.45, "OEB": 1.95}
 
 # Bank geometry, in a frame with rows growing away from the channel. The bank
@@ -202,7 +202,7 @@ LANE_START = {6: (7, 1.9), 0: (7, 1.9), 1: (3, 2.35), 5: (7, 1.9), 2: (1, 2.8), 
 LANE_ORDER = [6, 0, 5, 1, 4, 3, 2]
 LANE_X = 7 * PITCH_X + 1.28 + 1.5
 LANE_PITCH = 0.7
-BANK_GAP = 8.2
+BANK_GAP = 8.8
 
 Y_NMOS = 14.0
 Y_TRACK0 = Y_NMOS + 1.9
@@ -299,7 +299,7 @@ def draw_stage():
             x = X(centre - STRIP_OFFSET[net])
             joined = [net] if net == "TAP" else [net, LOCAL[net]]
             low, high = (0, track_y[net] + 0.2) if net == "TAP" else (track_y[LOCAL[net]] - 0.2, HEIGHT)
-            box(cell, "met3", x - 0.2, low, x + 0.2, high)
+            box(cell, "met3", x - 0.15, low, x + 0.15, high)
             for track in joined:
                 via2(cell, x, track_y[track])
                 spans[(track, side)].append(x)
@@ -483,7 +483,7 @@ RING = ["L0"] + [f"T{k}" for k in range(1, 17)] + ["R"]
 OFF_RING = ["ED", "D", "DD", "E1", "EB", "B", "E2"]
 CROSSED = {"R", "ED", "EB", "B"}
 GLOBAL_COLUMNS = ["VDD", "VSS", "VBP", "VBN"] + [f"C{bit}" for bit in range(7)] + ["RING_OE", "RING_OEB"]
-HOP_PITCH = 1.5
+HOP_PITCH = 2.0
 
 
 def draw_array():
@@ -495,7 +495,7 @@ def draw_array():
         strips[low], strips[high] = centre - offset, centre + offset
     tap_load = draw_tap_load(strips)
     top = layout.create_cell("stage_array")
-    channel = 24.0
+    channel = 30.0
     y_a = HEIGHT + channel
     middle = HEIGHT + channel / 2 - 1.5
     where = {}
@@ -512,8 +512,9 @@ def draw_array():
             else:
                 place(top, tap_load, x, y - TAP_LOAD_HEIGHT)
 
-    # Ring hops alternate between two track pairs of their row, so that each
-    # sees the same neighbours. A short run continues past its IN strip, and a
+    # Ring hops alternate between two tracks of their row for each polarity, so
+    # that each sees the same neighbours, and the P and N runs of one hop lie two
+    # tracks apart. A short run continues past its IN strip, and a
     # short drop continues past its track on both verticals.
     hops = [(RING[k], RING[(k + 1) % len(RING)]) for k in range(len(RING))]
     hops += [("ED", "D"), ("EB", "B"), ("B", "DD")]
@@ -541,7 +542,7 @@ def draw_array():
         low, high = min(out_x, far_x) - 1.0, max(out_x, far_x) + 1.0
         if source in RING and zone != "M":
             order = [name for name in RING if where[name][2] == zone]
-            slot = 2 * (order.index(source) % 2) + (polarity == "N")
+            slot = (order.index(source) % 2) + 2 * (polarity == "N")
         else:
             slot = 0
             while any(low < b and a < high for a, b in taken.get((zone, slot), [])):
