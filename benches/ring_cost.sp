@@ -29,8 +29,9 @@ vlip  lip   0 0
 vlin  lin   0 {vdd}
 
 * ------------------------------------------------------------------ start kick
-* The closed ring sits at its balanced point after the operating point, so a
-* short current pulse into N0P starts the wave.
+* The transient starts from zero rather than from an operating point, which
+* Magic's flat netlist did not always reach. A short current pulse into N0P
+* sets the wave's polarity.
 ikick 0 n0p pwl(0 0 20p 0 30p 300u 80p 300u 90p 0)
 
 xarray lip lin n0p n0n dp dn dpp dpn
@@ -40,7 +41,7 @@ xarray lip lin n0p n0n dp dn dpp dpn
 
 * ------------------------------------------------------------------ period
 .save v(n0p) v(n0n)
-.tran 1p @stop@ 0 5p
+.tran 1p @stop@ 0 5p uic
 .control
 set num_threads=1
 run

@@ -147,12 +147,13 @@ def transistor(width, length, fingers, split=False):
 # its nodes like every other hop. Nets are named for the P half, and the N half
 # swaps P and N. OUTX carries the other half's output to the regeneration gates.
 # name, width, length, fingers, drain, gate, source
-NMOS = [
+# The switches lie under their lanes, the top row's bits nearest the bank.
+SWITCH_WIDTH = [0.84, 0.42, 0.42, 0.65, 1.3, 2.6, 5.2]
+SWITCH_ORDER = [6, 0, 5, 1, 4, 3, 2]
+NMOS = [(f"s{bit}", SWITCH_WIDTH[bit], 0.15, 1, f"X{bit}", f"C{bit}", "VSS") for bit in SWITCH_ORDER] + [
     ("ne", 16, 0.15, 4, "S", "OE", "VSS"),
     ("ns", 96, 0.5, 8, "A", "VBN", "S"),
     ("nr", 24, 0.5, 2, "C", "VBN", "S"),
-] + [(f"s{bit}", width, 0.15, 1, f"X{bit}", f"C{bit}", "VSS")
-     for bit, width in enumerate([0.84, 0.42, 0.42, 0.65, 1.3, 2.6, 5.2])] + [
     ("nq", 2.25, 0.15, 1, "OUT", "OUTX", "C"),
     ("nw", 9, 0.15, 2, "OUT", "IN", "A"),
     ("nt", 0.42, 0.15, 1, "E", "OUT", "VSS"),
@@ -187,8 +188,8 @@ TIE_X = {"OE": 1.45, "OEB": 1.95}
 
 # Bank geometry, in a frame with rows growing away from the channel. The bank
 # lies over the P row beside the strips. Each bit leaves one plate on met2
-# under the bank and drops on met3 outside it, because the kit keeps other
-# met3 1.34 um from a MIM plate.
+# under the bank and drops on met3 beside its switch, outside the bank,
+# because the kit keeps other met3 1.34 um from a MIM plate.
 PITCH_X, PITCH_Y = 2.58, 3.4
 BANK_ROWS = [
     [("parallel", 6, range(0, 8))],
@@ -196,12 +197,10 @@ BANK_ROWS = [
     [("series", 1, range(0, 4)), ("parallel", 5, range(4, 8))],
     [("series", 2, range(0, 2)), ("parallel", 3, range(2, 3)), ("parallel", 4, range(3, 5))],
 ]
-# Bit: plate column, height of its met2 run above the row. Lanes go out in
-# the order given, so that no run passes a higher run's via.
+# bit: plate column, height of its met2 run above the row
 LANE_START = {6: (7, 1.9), 0: (7, 1.9), 1: (3, 2.35), 5: (7, 1.9), 2: (1, 2.8), 3: (2, 2.35), 4: (4, 1.9)}
-LANE_ORDER = [6, 0, 5, 1, 4, 3, 2]
-LANE_X = 7 * PITCH_X + 1.28 + 1.5
-LANE_PITCH = 0.7
+LANE_CLEAR = 7 * PITCH_X + 1.28 + 1.5
+LANE_OFFSET = 0.6
 BANK_GAP = 8.8
 
 Y_NMOS = 14.0
@@ -308,8 +307,10 @@ def draw_stage():
             track = outx if side == "p" else OTHER[outx]
             via2(cell, other, track_y[track])
             spans[(track, side)].append(other)
+        lanes = {int(net[1:]): centre - BANK_GAP - x - LANE_OFFSET
+                 for x, span, net in stubs if net and net[0] == "X"}
         draw_bank(cell, X(centre - BANK_GAP), -1 if side == "p" else 1, spans, side,
-                  STRIP_OFFSET["OUT"] - BANK_GAP)
+                  STRIP_OFFSET["OUT"] - BANK_GAP, lanes)
 
     # supply strips for the tap loads
     for net, y, offset in (("VSS", 0.5, -1), ("VDD", HEIGHT - 0.5, 1)):
@@ -363,7 +364,7 @@ def draw_stage():
     return cell, width
 
 
-def draw_bank(cell, x0, sign, spans, side, strip):
+def draw_bank(cell, x0, sign, spans, side, strip, lanes):
     def rect(layer, x1, y1, x2, y2):
         box(cell, layer, x0 + sign * x1, Y_BANK + y1, x0 + sign * x2, Y_BANK + y2)
 
@@ -395,7 +396,8 @@ def draw_bank(cell, x0, sign, spans, side, strip):
             # bottom plate down to its switch
             column, run = LANE_START[bit]
             stack_x = column * PITCH_X + 1.04
-            lane_x = LANE_X + LANE_PITCH * LANE_ORDER.index(bit)
+            lane_x = lanes[bit]
+            assert lane_x >= LANE_CLEAR, f"switch {bit} lies under the bank"
             rect("via2", stack_x - 0.1, base + 1.4, stack_x + 0.1, base + 1.6)
             rect("met2", stack_x - 0.185, base + 1.315, stack_x + 0.185, base + run + 0.1)
             rect("met2", stack_x - 0.1, base + run - 0.1, lane_x + 0.1, base + run + 0.1)
