@@ -30,8 +30,10 @@ vlin  lin   0 {vdd}
 
 * ------------------------------------------------------------------ start kick
 * The transient starts from zero rather than from an operating point, which
-* Magic's flat netlist did not always reach. A short current pulse into N0P
-* sets the wave's polarity.
+* Magic's flat netlist did not always reach. The off bits' floating plates then
+* start at 0 V, and the schematic's period came out 1.1% shorter than from its
+* operating point, so only periods from this deck are compared. A short
+* current pulse into N0P sets the wave's polarity.
 ikick 0 n0p pwl(0 0 20p 0 30p 300u 80p 300u 90p 0)
 
 xarray lip lin n0p n0n dp dn dpp dpn
@@ -41,6 +43,7 @@ xarray lip lin n0p n0n dp dn dpp dpn
 
 * ------------------------------------------------------------------ period
 .save v(n0p) v(n0n)
+* one thread, so that CPU seconds of different netlists compare
 .tran 1p @stop@ 0 5p uic
 .control
 set num_threads=1
