@@ -175,8 +175,8 @@ PMOS = [
 # slots separate the line nets.
 LOCAL = {"OUT": "OUT_L", "IN": "IN_L", "OUTX": "OUTX_L"}
 OTHER = {"OUTX": "OUTX_N", "OUTX_L": "OUTX_N_L"}
-TRACKS = (["OUT_L", "", "IN_L", "", "OUTX_L", "", "OUTX_N_L", ""]
-          + [f"X{bit}" for bit in range(7)] + [f"C{bit}" for bit in range(7)]
+TRACKS = (["OUT_L", "", "IN_L", "", "OUTX_L", "", "OUTX_N_L", "", "X"]
+          + [f"C{bit}" for bit in range(7)]
           + ["VSSt", "OE", "S", "A", "C", "E", "TAP", "VBN", "RING_OE", "RING_OEB", "VBP",
              "T", "B", "D", "OEB", "VDDt", "", "IN", "", "OUT", "", "OUTX", "", "OUTX_N"])
 SHARED = {f"C{bit}" for bit in range(7)} | {"VBN", "VBP", "RING_OE", "RING_OEB"}
@@ -206,6 +206,11 @@ BANK_GAP = 8.8
 Y_NMOS = 14.0
 Y_TRACK0 = Y_NMOS + 1.9
 track_y = {net: Y_TRACK0 + i * TRACK_PITCH for i, net in enumerate(TRACKS) if net}
+
+# Each bottom-plate net joins its lane to its switch within a micron, so the
+# seven share one track.
+x_track = track_y.pop("X")
+track_y.update({f"X{bit}": x_track for bit in range(7)})
 CHANNEL_TOP = track_y[TRACKS[-1]] + 0.16
 Y_PMOS = CHANNEL_TOP + 1.75
 Y_BANK = CHANNEL_TOP + 1.0
