@@ -668,9 +668,15 @@ Cause
    devices.
 
 Fix
-   Open. A more compact stage is being drawn. Until then the calibration, ring and mismatch
-   rows run on the schematic array with its estimated wire loads, and the array is listed as
-   array_extracted.
+   In part. The stage was compacted from 126 by 50 um to 106 by 50 um: the bank sits over the
+   P row beside the output strips, which it joins through via3, each row has its own line
+   tracks, and the strips alone cross the channel. The node now carries 53.9 fF (output 31.9,
+   input 10.3, hop wire and couplings 11.7), still about eleven times the estimate, and a ring
+   of the bare extracted array at code 0 ran 84% slower than the bare schematic array at tt.
+   Reaching about 25 fF needs a new floorplan (strips near 35 um long, a 50 um device row per
+   half, 6 fF of bank met4 and a 30 um drop on every hop remain). Until then the calibration,
+   ring and mismatch rows run on the schematic array with its estimated wire loads, and the
+   array is listed as array_extracted.
 
 36. Stage array: extracted netlist too heavy to simulate
 ========================================================
@@ -684,8 +690,30 @@ Cause
    against about 1100 devices in the schematic.
 
 Fix
-   The hop_spread row sums the extracted capacitors instead of simulating. For the whole-circuit
-   benches a reduced extracted netlist (fingers and parallel capacitors merged) is being tried.
+   The hop_spread row sums the extracted capacitors instead of simulating. A reducer merges
+   Magic's fingers back into 1078 transistors (one finger's size with m) and the 1450 squares
+   into 900 instances, and the array's configuration takes that netlist, which signoff matches
+   against the schematic. A ring of the bare array at tt then costs 4.1 CPU-seconds a ns against
+   13.1 on Magic's netlist and 3.5 on the schematic, and its period is 2.2 ppm from Magic's.
+   Merging with nf instead made the ring about 1% faster, so m is kept. Magic's own netlist
+   comes from a configuration of its own (layout/magic_extract.toml), because `signoff extract`
+   on a configuration that names the reduced netlist stops before that netlist exists.
+
+40. Stage array: bottom-plate wiring shrinks the off-bit steps
+==============================================================
+
+Symptom
+   In the compacted array the bit nets between the squares and their switches carry 10.3 fF
+   (bit 3) to 12.9 fF (bit 6) of wiring, against 6.2 and 10.0 fF before.
+
+Cause
+   Each bit leaves the bank on met2 and drops on met3 beside its switch, and the seven nets
+   share one channel track. An off bit's square then sees this wiring in series, not the switch
+   junction alone, so it loads its node more and the step between on and off shrinks.
+
+Fix
+   Open. The switches sit under their lanes to keep the tracks short. The code steps have not
+   been simulated on the extracted array.
 
 37. Bias bench: 13.5 to 22 CPU-minutes a corner
 ===============================================
