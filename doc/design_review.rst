@@ -24,8 +24,8 @@ the design and the test or run that covers it. A finding whose cover comes in la
      - Folded array with equal hops. Every ring hop, the return included, carries the same
        estimated wire load in the schematic.
      - Ring rows at every corner (schematic now). The drawn array holds every hop's extracted
-       wiring within 0.453 fF (hop_spread row of the array's own configuration, planted long
-       hop caught at 1.875 fF).
+       wiring within 0.681 fF (hop_spread row of the array's own configuration; the planted long
+       hop reads 2.163 fF and is caught).
    * - R2
      - Supply and capacitor corners add, and one channel ends with CODE pinned.
      - Breaks cal rows
@@ -299,10 +299,11 @@ test or run that covers it. Figures come from the runs named in the design failu
    * - D5
      - Magic's time on the drawn array is not known.
      - Degrades the CI aim
-     - Measured on the first drawn array: DRC in KLayout and Magic, LVS and extraction take
-       about 2 CPU-minutes a pass. Simulating the extracted array is the larger cost, because
-       Magic splits every finger (3328 MOSFETs and about 16000 capacitors against about 1100
-       devices in the schematic).
+     - Measured on the drawn array: DRC in KLayout and Magic, LVS, extraction and the planted
+       layout fault take about 3 CPU-minutes a pass. Simulating the extracted array is the
+       larger cost: Magic splits every finger (3328 MOSFETs and about 16000 capacitors), and a
+       reducer that merges them brings a ring of the bare array from 13.1 to 4.1 CPU-seconds a
+       ns, against 3.5 on the schematic (note 36).
      - Run of record; array_extracted in the pending list.
 
 4. Review of the changed plan
