@@ -18,16 +18,17 @@ CHANNELS = (
 )
 STRETCH = "4p65"
 
-# The probe skips gmin and source stepping, which fail slowly at the cold corners, and goes
-# straight to the transient operating point. The real run starts Newton from the probe's node
-# voltages, which at tt takes more than ngspice's default 100 iterations.
+# The fallback probes skip gmin and source stepping, which failed slowly at the cold corners
+# before the rails were regulated, and go straight to the transient operating point. The real
+# run starts Newton from the probe's node voltages, which at tt takes more than ngspice's
+# default 100 iterations.
 PROBE_OPTIONS = "gminsteps=0 srcsteps=0"
-# Where the transient operating point fails, ngspice's own gmin stepping comes next: with the
-# rail regulators it converged in 25 CPU-seconds at ff_cold_high, where the first probe ended in
-# NaN after 5 minutes. Where Newton's first attempt ends in NaN, the transient operating point
-# inherits them (4.65 GHz at ff_cold_high before the regulators), so the last probe skips that
-# attempt.
-PROBE_ATTEMPTS = (PROBE_OPTIONS, "", f"{PROBE_OPTIONS} noopiter")
+# With the rail regulators ngspice's own operating point converged in 10 to 25 CPU-seconds at
+# every corner (gmin stepping at ff_cold_high), where the transient operating point ended in NaN
+# after 5 minutes at ff_cold_high, so it is tried first. Where Newton's first attempt ends in
+# NaN, the transient operating point inherits them (4.65 GHz at ff_cold_high before the
+# regulators), so the last probe skips that attempt.
+PROBE_ATTEMPTS = ("", PROBE_OPTIONS, f"{PROBE_OPTIONS} noopiter")
 SETTLED_OPTIONS = "itl1=500"
 
 # Transient with a 5 ps maximum step, because a 20 ps step moved a ring period by 800 ppm.

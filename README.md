@@ -180,14 +180,45 @@ The flush RC was then made 20% longer, and the control bench read 10.73 ns at th
 pulse_vbd_spread row is pending at the locked corners for the same cause (design failure note
 22).
 
-## 5. Layout of the repository
+## 5. The stage array drawn
+
+layout/stage_array.py draws the array with klayout.db: one stage cell placed 25 times in one
+orientation, in two rows (ED, D, D', L0, T1 to T8 and a dummy; EB, B, R, T16 to T9 and a
+dummy), with every ring hop, the turn and the crossed return included, given the same met2 and
+met3 run. The banks use one 1 um MIM square throughout, and bits 4 to 6 are separate squares.
+The picture below is made by layout/plot.py from the GDS that `make layout` builds; the GDS is
+never committed.
+
+![stage array](doc/stage_array.png)
+
+The array signs off on its own configuration, signoff/stage_array.toml. The figures below come
+from `signoff run signoff/stage_array.toml` in the run of record.
+
+| Item | Result |
+|---|---|
+| Size | 1389.1 by 145.3 um, stage 105.9 by 49.8 um |
+| DRC | @DRC@ |
+| LVS | @LVS@ |
+| Extraction | @PEX@ |
+| Hop capacitance spread, every ring hop (R1) | @HOPS@ (at most 1 fF) |
+| Planted layout fault (one hop 20 um longer) | @FAULT@ |
+
+Magic extracts every finger as a device, so layout/reduce.py merges the fingers and parallel
+capacitors into the netlist that the configuration takes. The drawn array is not yet the one
+that the calibration, ring and mismatch rows simulate: each hop node carries 53.9 fF of
+extracted wiring against the 5 fF that the schematic estimates, and a ring of the bare extracted
+array at code 0 ran 84% slower than the bare schematic array, so the line would miss both
+channels until the stage gets a new floorplan (design failure notes 35, 36 and 40).
+
+## 6. Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | One SPICE subcircuit a block, and the array and top levels |
-| benches/ | ngspice decks of the block benches, the whole-circuit template |
+| spice/ | One SPICE subcircuit a block, the array and top levels, and the array's estimated wire loads |
+| benches/ | ngspice decks of the block benches, their shared loads, the whole-circuit template |
 | retap/ | Calibration bench, measurements, search runner |
 | rtl/, model/ | Calibration logic and the real-number line model |
+| layout/ | Array layout script, netlist reducer, layout plot |
 | tests/ | pytest tests, logic benches, test cases, planted faults |
-| signoff/ | Sign-off configuration, locked limits and the pending list |
-| doc/ | Design review, design failure notes, results table script |
+| signoff/ | Sign-off configurations, locked limits and the pending list |
+| doc/ | Design review, design failure notes, results table script, layout picture |
