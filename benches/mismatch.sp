@@ -82,7 +82,7 @@ xarray lip lin n0p n0n dp dn dpp dpn
 * Both figures compare hops of the same run, so the step's own error cancels: a 10 ps step moved
 * the lap against the tap interval by 5 and 32 ppm and the stage sigma by 0.1% against 5 ps on
 * the first two samples, at 60% of the time.
-.tran 1p {0.1n+2*half+6.1n} 0 10p
+.tran 1p {0.1n+2*half+7.1n} 0 10p
 
 .control
 set noaskquit
