@@ -191,13 +191,13 @@ test or run that covers it. Figures come from the runs named in the design failu
    * - F5
      - Whole-circuit runs started from a shunted operating point, and off-bit plates creep.
      - Figures depend on the fallback
-     - Partly fixed. Each run starts Newton from the node voltages of a transient-op probe of
-       the same circuit and shunt, and a second probe skips Newton's first attempt where that
-       ends in NaN. Where Newton does not converge, the run holds the probe's state as initial
-       conditions and the bench says so. A ring that still drifts more than 100 ppm a period
-       has its ring error refused. The plates still have no defined DC level: four attempts
-       inside the bank missed (design failure note 28), and a hold line into every stage is
-       proposed.
+     - Partly fixed. Each run starts Newton from the node voltages of a probe of the same
+       circuit and shunt: ngspice's own operating point first, which converges at every corner
+       with the regulated rails, then a transient operating point, then one that skips Newton's
+       first attempt. No run of the run of record started from held initial conditions. A
+       ring that still drifts more than 100 ppm a period has its ring error refused. The plates
+       still have no defined DC level: four attempts inside the bank missed (design failure
+       note 28), and a hold line into every stage is proposed.
      - Calibration bench (ring drift figure and refusal); plate DC level (pending).
    * - F6
      - Role names and plan citations in project files.
@@ -289,8 +289,10 @@ test or run that covers it. Figures come from the runs named in the design failu
      - Breaks ring rows on silicon
      - Partly fixed. The calibration bench fires its two pulses in a run of their own from the
        rest state of pulse mode, and prints VBN, VBP and an off-bit plate in ring mode and
-       ahead of the first pulse. The rails are not yet held against the line's activity.
-     - Rail figures of the cal bench; bias rows at the tightened budget (pending).
+       ahead of the first pulse. The regulated rails hold pulse mode at PRF rate within 25 uV
+       of settled ring mode (bias bench), but in the calibration bench's short ring they still
+       sit 0.2 to 0.7 mV from pulse mode while they settle (ring rows refused).
+     - Rail figures of the cal bench; bias_vbn_hold and bias_vbp_hold.
    * - D4
      - Sources stand in for the logic in the whole-circuit run.
      - Breaks the function rows' conditions

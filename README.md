@@ -36,14 +36,15 @@ ring through one return stage and counting the ring through a TSPC divide-by-32 
 ## 2. Results
 
 The table below gives the worst figure of each row at each corner in the run of record,
-`.ci/run` on a clean clone (commit c435ed4, 2026-12-21). doc/results.py made it from that run's
+`.ci/run` on a clean clone (commit @COMMIT@, 2026-12-21). doc/results.py made it from that run's
 spec/values.csv. Every figure comes from the schematic: transistors with junction areas and
-estimated wire loads. The array is not drawn yet, so no figure comes from an extracted layout,
-and the calibrated rows use the code that the search chose on the real-number line model, fitted
-to ring mode of the line in place. A dash marks a corner where the row is not held: the mismatch
-rows, energy, the typical function row and the logic rows are held at tt alone. "none" marks a
-row with no figure: the ring rows were refused at every corner (below), the flow rows have no
-bench yet, and the 4.65 GHz stretch row runs outside CI (section 4).
+estimated wire loads. The array is drawn and signs off on its own configuration (section 5), but
+its extracted view is not yet the one that these rows simulate. The calibrated rows use the
+code that the search chose on the real-number line model, fitted to ring mode of the line in
+place. A dash marks a corner where the row is not held: the mismatch rows, energy, the typical
+function row and the logic rows are held at tt alone. "none" marks a row with no figure: the ring
+rows were refused at every corner (below), the flow rows have no bench yet, and the 4.65 GHz
+stretch row runs outside CI (section 4).
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | ff_cold_high |
 |---|---|---|---|---|---|---|
@@ -97,25 +98,25 @@ bench yet, and the 4.65 GHz stretch row runs outside CI (section 4).
 | Logic hold slack, fast Liberty corner, 5% derate | at least 0 ns | none | none | none | none | none |
 
 The rows that are still unmet, and every part not built yet, are listed with their reasons in
-signoff/pending, which CI prints. The largest open item is the ring estimate. The ring's stage
-delay is 1.6 to 2.5% longer than the launch wave's mean tap interval, and the burst centroid
-sits 0.3 to 0.8% below that interval. The calibration bench prints both parts (the line and
-shaping figures) and refuses the ring error where the ring still drifts more than 100 ppm a
-period or a rail sits more than 50 uV from its pulse-mode level; the refused errors were 9865 to
-20804 ppm. Because the model is fitted to the ring, as a chip calibrating on its ring would be,
-the calibrated rows carry the same error. The causes are the line's rails moving with its own
-activity, the floating plates of the off bits, and the different first and last hops of the
-pulse (design failure notes 26, 28 and 30). The repairs tried so far, and a review of the
-proposed ones, are in the design review document.
+signoff/pending, which CI prints. A regulator on each line rail now holds VBN and VBP in pulse
+mode at PRF rate within 25 uV of settled ring mode, and the calibrated error fell from 11460 to
+21810 ppm to the figures above, met at three or four corners of each channel. The ring estimate
+is still refused everywhere, because in the bench's few ring periods the regulated rails still
+settle from the ring's entry step (-287 to -850 ppm a period against 100). The remaining error
+splits into the line part, the ring's stage delay 0.33 to 1.07% longer than the launch wave's
+mean tap interval, and the shaping part, the burst centroid 0.29 to 0.75% below the rate of that
+interval. The causes are the launch wave's own kick on the rails, the floating plates of the off
+bits, and the different first and last hops of the pulse (design failure notes 28, 30 and 38).
+The repairs tried so far, and reviews of the proposed ones, are in the design review document.
 
 ## 3. Use
 
 Two commands do all the set-up on a fresh machine with the EDA tools of the image (ngspice,
 Icarus Verilog, Yosys and signoff) and run the work. The first calibrates on the model and fires
-the two pulses on transistors at the typical corner, printing every figure. It runs on one core;
-one channel alone at tt took 15 minutes of CPU time in a `signoff sim` run of 2026-12-21, so two
-take about half an hour by estimate. The second passes the tests, which run pytest and `signoff run` whole on each
-configuration in signoff/.
+the two pulses on transistors at the typical corner, printing every figure. It runs on one core
+and took 23 CPU-minutes in a `signoff sim` run of 2026-12-21, on a commit before the rail
+regulators. The second passes the tests, which run pytest and `signoff run`
+whole on each configuration in signoff/.
 
 ```
 make setup demo
@@ -126,16 +127,16 @@ make setup test
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 pending list, signoff/pending, which CI prints.
 
-The run of record, `.ci/run` on a clean clone of commit c435ed4 on 8 cores with an empty HOME
-(2026-12-21), ended SIGNOFF OPEN: 34 of 47 specification items passed, the 13 open ones are the
-pending rows, and the planted fault was caught. It took 47 minutes of wall time and 305 CPU
-minutes, and the machine held at most 11.3 GB in use, sampled every 10 s. That is over the
-30-minute aim and the 180 CPU-minute budget, and on 2 cores it would pass 120 minutes, so it
-stands in the pending list (ci_time). The calibration bench is the largest part: at each corner
-it fits the model with two ring runs of the array and fires each channel in a ring run and a
-pulse run of the whole circuit, each of 35 to 45 ns at about 9 CPU-seconds per ns. At tt the 3.45
-and 4.05 GHz centroids agree with the preview runs of section 4 within 2 ppm and the energy
-within 0.15%; the flush RC changed between the two.
+The run of record, `.ci/run` on a clean clone of commit @COMMIT@ on 8 cores with an empty HOME
+(2026-12-21), ended @VERDICT@. It took @WALL@ minutes of wall time and @CPU@ CPU minutes, and
+the machine held at most @MEM@ GB in use, sampled every 10 s. That is over the 30-minute aim and
+the 180 CPU-minute budget, so it stands in the pending list (ci_time). The calibration bench is
+the largest part. At each corner it fits the model with two ring runs of the array and fires
+each channel in a ring run and a pulse run of the whole circuit, each of 35 to 50 ns at about 8
+CPU-seconds a ns with the step held at 5 ps, where a 10 ps step moved the ring period by 500 to
+630 ppm (design failure note 32). The benches whose figures are differences within one run (the
+mismatch samples and the BPSK delay) run at 10 ps, the pulse bench at 3.1 ps, and the planted
+BPSK fault reruns a 5 ns bench of its own. @TWO_RUNS@
 
 Two longer sweeps are make targets outside CI, and their results are recorded in section 4.
 `make stretch` runs the calibration bench on the 4.65 GHz stretch channel alone at every corner,
