@@ -256,9 +256,10 @@ test or run that covers it. Figures come from the runs named in the design failu
      - CI does not fit a smaller machine.
      - Blocks landing
      - Not fixed yet. The calibration bench runs its channels in turn to bound memory, the
-       BPSK bench is a block bench, the stretch channel runs outside CI, and the pulse bench
-       saves only what it writes. The run of record took 47 minutes and 305 CPU-minutes with
-       at most 11.3 GB in use.
+       stretch channel runs outside CI, the mismatch and BPSK benches run at 10 ps, the pulse
+       bench at 3.1 ps, and the fault reruns a 5 ns bench (note 32). The run of record took 39
+       minutes and 294 CPU-minutes with at most 11.7 GB in use, with the rail regulators' bias
+       bench and the drawn array's checks added.
      - Run of record in the README.
    * - F15
      - The line bias is never gated.
@@ -274,9 +275,10 @@ test or run that covers it. Figures come from the runs named in the design failu
    * - D1
      - The CPU table could not close.
      - Blocks landing
-     - Not fixed yet. The fault now reruns a block bench, and the loading comes from array runs
-       rather than whole-circuit ones, but each channel still needs a ring run and a pulse run
-       of the whole circuit at every corner.
+     - Not fixed yet. The fault reruns a 5 ns bench, the loading comes from array runs, and
+       benches that compare crossings within one run use a 10 ps step, but each channel still
+       needs a ring run and a pulse run of the whole circuit at every corner at 5 ps, with 13 ns
+       of TRIG low ahead of each pulse (note 24) and a flush of 12 to 20 ns.
      - Run of record in the README.
    * - D2
      - A one-code loading fit fails on the extracted array.
@@ -436,7 +438,9 @@ numbers are first-principles estimates.
      - The regulators' 88 uA is never gated, stability is shown only at the supply and
        temperature ends, and a minimum-length pair's offset shifts the stage.
      - Energy, stability, bank range
-     - Partly fixed. The regulators add 104 to 125 uA, never gated (bias_gating). Phase margin
+     - Partly fixed. The regulators add 104 to 125 uA, never gated (bias_gating). Their pair
+       offsets move the whole line from sample to sample, 2.77% sigma at tt, so stage_mismatch
+       reads 0.0276 while T8 against its own line spreads 0.43% (pending). Phase margin
        is a row at the five corners, whose outer four are the supply and temperature ends (61
        to 79 degrees), with a kick-undershoot row each. Each rail sits -2.1 to +3.4 mV off its
        reference diode, which ring and pulse share, so it costs trim range only.

@@ -36,7 +36,7 @@ ring through one return stage and counting the ring through a TSPC divide-by-32 
 ## 2. Results
 
 The table below gives the worst figure of each row at each corner in the run of record,
-`.ci/run` on a clean clone (commit @COMMIT@, 2026-12-21). doc/results.py made it from that run's
+`.ci/run` on a clean clone (commit 0a46818, 2026-12-21). doc/results.py made it from that run's
 spec/values.csv. Every figure comes from the schematic: transistors with junction areas and
 estimated wire loads. The array is drawn and signs off on its own configuration (section 5), but
 its extracted view is not yet the one that these rows simulate. The calibrated rows use the
@@ -48,47 +48,51 @@ stretch row runs outside CI (section 4).
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | ff_cold_high |
 |---|---|---|---|---|---|---|
-| One lap of all 18 hops against the same wave's tap interval T1 to T16, every sample (R4) | at most 2000 ppm | 1.667e+04 | - | - | - | - |
-| Bank span f(code 0)/f(code 127) at CH=1, RANGE=1 | at least 1.25 | 1.403 | 1.555 | 1.271 | 1.272 | 1.587 |
-| Least bank step, bit 0 alone, in percent of f at code 0 | at most 0.3 % | 0.1155 | 0.1746 | 0.06959 | 0.06337 | 0.2066 |
-| Smallest carry step of f(code) at 7-8, 15-16, 31-32 and 63-64 | at least 0.2 LSB | 4.845 | 3.764 | 5.945 | 7.752 | 3.264 |
-| VBN at the last pulse launch against its ring-mode value | at most 50 uV | 0.1 | 0.1 | 0.1 | 0.1 | 1.7 |
-| VBP at the last pulse launch against its ring-mode value | at most 50 uV | 0 | 0 | 0 | 0 | 0.9 |
+| One lap of all 18 hops against the same wave's tap interval T1 to T16, every sample (R4) | at most 2000 ppm | 1.558e+04 | - | - | - | - |
+| Bank span f(code 0)/f(code 127) at CH=1, RANGE=1 | at least 1.25 | 1.405 | 1.559 | 1.271 | 1.275 | 1.589 |
+| Least bank step, bit 0 alone, in percent of f at code 0 | at most 0.3 % | 0.1154 | 0.1769 | 0.07047 | 0.06357 | 0.2088 |
+| Smallest carry step of f(code) at 7-8, 15-16, 31-32 and 63-64 | at least 0.2 LSB | 4.868 | 3.726 | 5.931 | 7.761 | 3.194 |
+| VBN ahead of a launch at 60 ns spacing against settled ring mode, both with the array running (18 ppm of t_d at 50 uV) | at most 50 uV | 19.2 | 16.5 | 25 | 22.45 | 17.15 |
+| VBP ahead of a launch at 60 ns spacing against settled ring mode, both with the array running (238 ppm of t_d at 50 uV) | at most 50 uV | 5.75 | 14.15 | 24 | 15.4 | 1.8 |
+| Phase margin of the VBN regulator with the idle array as its load; the four outer corners are the supply and temperature ends | at least 60 deg | 63.67 | 64.59 | 63.12 | 62.37 | 65.5 |
+| Phase margin of the VBP regulator with the idle array as its load; the four outer corners are the supply and temperature ends | at least 60 deg | 74.24 | 70.26 | 77.77 | 69.01 | 79.01 |
+| VBN undershoot after a 60 fC kick, in percent of the kick; a two-pole loop with 60 degrees of margin gives 8.8% | at most 8.8 % | 5.044 | 4.196 | 5.644 | 5.895 | 4.032 |
+| VBP overshoot after a 40 fC kick, in percent of the kick; a two-pole loop with 60 degrees of margin gives 8.8% | at most 8.8 % | 0.4812 | 1.929 | 0 | 2.549 | 0 |
 | Prescaler output period over input period, ring at 150 and 300 MHz | at least 31.97 at most 32.03 | 32 | 32 | 32 | 32 | 32 |
-| Burst -10 dB bandwidth at the load, combiner and driver on 4.05 GHz tap edges | at least 500 MHz | 754.3 | 762.4 | 758.7 | 759.8 | 756.8 |
-| Burst peak-to-peak at the load through the pad fixture, 4.05 GHz tap edges | at least 300 mV | 605.6 | 403.1 | 662.1 | 383.1 | 755 |
+| Burst -10 dB bandwidth at the load, combiner and driver on 4.05 GHz tap edges | at least 500 MHz | 754.3 | 762.3 | 758.6 | 759.8 | 756.8 |
+| Burst peak-to-peak at the load through the pad fixture, 4.05 GHz tap edges | at least 300 mV | 604.8 | 402 | 661.5 | 382.7 | 755 |
 | Current pulses at the load over the launch and reset waves | exactly 8 | 8 | 8 | 8 | 8 | 8 |
-| Largest difference of tap-to-PULSEj delays, rising and falling edges apart | at most 0.3 ps | 0.0071 | 0.0005 | 0.0081 | 0.0003 | 0.0062 |
-| Spread of tap-pair-to-switch-gate delays (pulse middles) over the eight legs on the held VBD, 300 ppm of f_c at 4.05 GHz | at most 0.3 ps | 0.1659 | 0.3551 | 0.1765 | 0.3566 | 0.165 |
-| Largest voltage from the switch drains to the source, gate or bulk of any leg's switch, pad fixture ringing included; 1.8 V devices stand at most the 1.98 V supply end | at most 1980 mV | 1412 | 1216 | 1499 | 1251 | 1443 |
+| Largest difference of tap-to-PULSEj delays, rising and falling edges apart | at most 0.3 ps | 0.0072 | 0.0074 | 0.0091 | 0.0044 | 0.0072 |
+| Spread of tap-pair-to-switch-gate delays (pulse middles) over the eight legs on the held VBD, 300 ppm of f_c at 4.05 GHz | at most 0.3 ps | 0.1647 | 0.3794 | 0.1748 | 0.3554 | 0.1659 |
+| Largest voltage from the switch drains to the source, gate or bulk of any leg's switch, pad fixture ringing included; 1.8 V devices stand at most the 1.98 V supply end | at most 1980 mV | 1411 | 1216 | 1499 | 1251 | 1443 |
 | Ring entry: line flushed through the mux before the return stage takes over | at least 10 ns | 15.29 | 20.38 | 11.97 | 13.47 | 17.97 |
-| Ring entry: pass gate off before the return stage drives N0 | at least 50 ps | 147.7 | 246.3 | 110.5 | 202.1 | 116.6 |
-| Ring exit: return stage off before the pass gate drives N0 | at least 50 ps | 544.3 | 935 | 451.1 | 913.4 | 308 |
+| Ring entry: pass gate off before the return stage drives N0 | at least 50 ps | 147.7 | 246.3 | 110.3 | 202.1 | 116.4 |
+| Ring exit: return stage off before the pass gate drives N0 | at least 50 ps | 544.2 | 934.9 | 451.1 | 913.3 | 307.9 |
 | Bias window held through a 30 ns TRIG until the reset wave has left the line | at least 90 % | 98.44 | 98.58 | 98.49 | 98.74 | 98.17 |
-| Inserted BPSK delay against the mean tap interval, one pulse each way | at most 5 % | 2.171 | 3.023 | 2.783 | 3.379 | 2.495 |
-| N0 swing while BPSK toggles with TRIG low (R10) | at most 100 mV | 19.77 | 27.89 | 19.54 | 20.54 | 22.54 |
-| Last tap swing while BPSK toggles with TRIG low (R10) | at most 100 mV | 0.0002417 | 0.0001306 | 0.0003677 | 0.0001891 | 0.0002627 |
+| Inserted BPSK delay against the mean tap interval, one pulse each way | at most 5 % | 1.284 | 1.828 | 2.119 | 3.438 | 0.5347 |
+| N0 swing while BPSK toggles with TRIG low (R10) | at most 100 mV | 19.58 | 16.18 | 19.39 | 15.47 | 22.32 |
+| Last tap swing while BPSK toggles with TRIG low (R10) | at most 100 mV | 0.0002475 | 0.0001401 | 0.0003798 | 0.0001972 | 0.0002745 |
 | STATUS of the search on the model at the end of calibration, 3.45 GHz | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | STATUS of the search on the model at the end of calibration, 4.05 GHz | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| Calibrated centre frequency error, 3.45 GHz (extracted array, code from the model) | at most 6000 ppm | 1.608e+04 | 1.209e+04 | 1.374e+04 | 1.146e+04 | 1.228e+04 |
-| Calibrated centre frequency error, 4.05 GHz (extracted array, code from the model) | at most 6000 ppm | 1.985e+04 | 1.741e+04 | 2.181e+04 | 1.645e+04 | 1.757e+04 |
+| Calibrated centre frequency error, 3.45 GHz (extracted array, code from the model) | at most 6000 ppm | 2744 | 3767 | 6591 | 1640 | 22.92 |
+| Calibrated centre frequency error, 4.05 GHz (extracted array, code from the model) | at most 6000 ppm | 1857 | 1098 | 7980 | 1367 | 9407 |
 | Calibrated centre frequency error, 4.65 GHz (extracted array, code from the model) | at most 6000 ppm | none | none | none | none | none |
 | Ring-mode estimate against pulse centre frequency, 3.45 GHz (extracted array) | at most 2000 ppm | none | none | none | none | none |
 | Ring-mode estimate against pulse centre frequency, 4.05 GHz (extracted array) | at most 2000 ppm | none | none | none | none | none |
-| Stage-delay mismatch sigma over nominal at 4.05 GHz, before trim (extracted array) | at most 0.02 | 0.01727 | - | - | - | - |
-| DB-BPSK delay error against half an RF cycle, 3.45 GHz | at most 5 % | 0.7438 | 0.2179 | 1.965 | 1.375 | 2.851 |
-| DB-BPSK delay error against half an RF cycle, 4.05 GHz | at most 5 % | 1.387 | 3.619 | 2.113 | 2.046 | 0.9576 |
-| Pulse -10 dB bandwidth, 3.45 GHz | at least 500 MHz | 644.6 | 645.5 | 647.3 | 630.2 | 634.7 |
-| Pulse -10 dB bandwidth, 4.05 GHz | at least 500 MHz | 760.2 | 750.1 | 766.4 | 746.2 | 768.2 |
-| Output peak-to-peak into 50 ohm, 3.45 GHz | at least 300 mV | 618.4 | 470.4 | 716.5 | 404.6 | 827 |
-| Output peak-to-peak into 50 ohm, 4.05 GHz | at least 300 mV | 620.1 | 472 | 721.2 | 407.6 | 833.7 |
-| Energy per pulse at 16.7 MHz PRF, all blocks, 3.45 GHz | at most 100 pJ | 72.71 | - | - | - | - |
-| Energy per pulse at 16.7 MHz PRF, all blocks, 4.05 GHz | at most 100 pJ | 67.18 | - | - | - | - |
+| Stage-delay mismatch sigma over nominal at 4.05 GHz, before trim (extracted array) | at most 0.02 | 0.0276 | - | - | - | - |
+| DB-BPSK delay error against half an RF cycle, 3.45 GHz | at most 5 % | 0.2934 | 0.6078 | 1.342 | 1.389 | 0.5085 |
+| DB-BPSK delay error against half an RF cycle, 4.05 GHz | at most 5 % | 0.6335 | 2.405 | 1.459 | 2.079 | 0.4227 |
+| Pulse -10 dB bandwidth, 3.45 GHz | at least 500 MHz | 634.7 | 667.6 | 641.3 | 623.2 | 640 |
+| Pulse -10 dB bandwidth, 4.05 GHz | at least 500 MHz | 745.2 | 735.4 | 754.4 | 733.8 | 759.4 |
+| Output peak-to-peak into 50 ohm, 3.45 GHz | at least 300 mV | 618.2 | 469.8 | 716.6 | 405.3 | 825.5 |
+| Output peak-to-peak into 50 ohm, 4.05 GHz | at least 300 mV | 619.3 | 471.8 | 719.6 | 407.5 | 834.5 |
+| Energy per pulse at 16.7 MHz PRF, all blocks, 3.45 GHz | at most 100 pJ | 85.61 | - | - | - | - |
+| Energy per pulse at 16.7 MHz PRF, all blocks, 4.05 GHz | at most 100 pJ | 80.39 | - | - | - | - |
 | Whole circuit on transistors at typical: RF cycles in the 4.05 GHz burst | exactly 8 | 8 | - | - | - | - |
 | Whole circuit on transistors: RF cycles in the 4.05 GHz burst | exactly 8 | 8 | 8 | 8 | 8 | 8 |
-| Ring start-up from the rest state to full-swing oscillation, 3.45 GHz code | at most 10 ns | 0.5758 | 0.6442 | 0.5299 | 0.6469 | 0.534 |
-| Model centre frequency against transistors at the 3.45 GHz calibration code | at most 2000 ppm | 1.297e+04 | 1.194e+04 | 1.463e+04 | 1.121e+04 | 1.376e+04 |
-| Model centre frequency against transistors at the 4.05 GHz calibration code | at most 2000 ppm | 1.955e+04 | 1.533e+04 | 2.357e+04 | 1.584e+04 | 1.792e+04 |
+| Ring start-up from the rest state to full-swing oscillation, 3.45 GHz code | at most 10 ns | 0.5737 | 0.6411 | 0.5261 | 0.6444 | 0.5229 |
+| Model centre frequency against transistors at the 3.45 GHz calibration code | at most 2000 ppm | 2798 | 3087 | 5069 | 1520 | 3283 |
+| Model centre frequency against transistors at the 4.05 GHz calibration code | at most 2000 ppm | 3350 | 689.5 | 8210 | 341.3 | 6786 |
 | Self-checking calibration bench around the model: failed checks | at most 0 | 0 | - | - | - | - |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | - | - | - | - |
 | Routed logic: DRC, antenna and open-net violations | at most 0 | none | none | none | none | none |
@@ -127,16 +131,20 @@ make setup test
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 pending list, signoff/pending, which CI prints.
 
-The run of record, `.ci/run` on a clean clone of commit @COMMIT@ on 8 cores with an empty HOME
-(2026-12-21), ended @VERDICT@. It took @WALL@ minutes of wall time and @CPU@ CPU minutes, and
-the machine held at most @MEM@ GB in use, sampled every 10 s. That is over the 30-minute aim and
-the 180 CPU-minute budget, so it stands in the pending list (ci_time). The calibration bench is
-the largest part. At each corner it fits the model with two ring runs of the array and fires
+The run of record, `.ci/run` on a clean clone of commit 0a46818 on 8 cores with an empty HOME
+(2026-12-21), ended SIGNOFF FAIL. 37 of 51 specification items passed, 13 of the 14 failures
+were pending rows, the planted fault was caught, and stage_mismatch (0.0276 against 0.02)
+failed without a pending row. That row is now listed in signoff/pending with its cause, and the
+commit that lists it has had no CI run of its own. The run stopped at the first configuration
+that failed, so the array's own configuration was run after it on the same clone (section 5).
+CI took 39 minutes of wall time and 294 CPU minutes, and the machine held at most 11.7 GB in
+use, sampled every 10 s. That is over the 30-minute aim and the 180 CPU-minute budget, and on 2
+cores it would pass 120 minutes, so it stands in the pending list (ci_time). The calibration bench is the largest part. At each corner it fits the model with two ring runs of the array and fires
 each channel in a ring run and a pulse run of the whole circuit, each of 35 to 50 ns at about 8
 CPU-seconds a ns with the step held at 5 ps, where a 10 ps step moved the ring period by 500 to
 630 ppm (design failure note 32). The benches whose figures are differences within one run (the
 mismatch samples and the BPSK delay) run at 10 ps, the pulse bench at 3.1 ps, and the planted
-BPSK fault reruns a 5 ns bench of its own. @TWO_RUNS@
+BPSK fault reruns a 5 ns bench of its own.
 
 Two longer sweeps are make targets outside CI, and their results are recorded in section 4.
 `make stretch` runs the calibration bench on the 4.65 GHz stretch channel alone at every corner,
