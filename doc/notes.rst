@@ -624,7 +624,7 @@ Fix
    CPU-seconds a corner), and the planted fault reruns that one. Starting the mismatch samples
    from a line at rest with one wave was refused, because the first wave after the operating
    point runs 4.9% slower than the fourth (plates, note 28), which moved the ring-against-pulse
-   figure from 4650 to 13449 ppm on the first sample. The loading fit's flush allowance is set by
+   figure from 4650 to 13449 ppm on the first sample. The ring runs' flush allowance is set by
    corner from the handover each corner showed. With the rail regulators' bias bench and the
    drawn array's checks added, the run of record on 0a46818 took 294 CPU-minutes and 39 minutes
    on 8 cores, still over the budget.

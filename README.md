@@ -144,7 +144,10 @@ each channel in a ring run and a pulse run of the whole circuit, each of 35 to 5
 CPU-seconds a ns with the step held at 5 ps, where a 10 ps step moved the ring period by 500 to
 630 ppm (design failure note 32). The benches whose figures are differences within one run (the
 mismatch samples and the BPSK delay) run at 10 ps, the pulse bench at 3.1 ps, and the planted
-BPSK fault reruns a 5 ns bench of its own.
+BPSK fault reruns a 5 ns bench of its own. At tt the calibration bench of the run of record and
+a `signoff sim` of it on 54fef7f, whose calibration path differs only in the order of its
+operating-point probes, put the 3.45 and 4.05 GHz centroids within 3 and 5 ppm of each other and
+the energy within 0.05%.
 
 Two longer sweeps are make targets outside CI, and their results are recorded in section 4.
 `make stretch` runs the calibration bench on the 4.65 GHz stretch channel alone at every corner,
