@@ -204,16 +204,17 @@ never committed.
 ![stage array](doc/stage_array.png)
 
 The array signs off on its own configuration, signoff/stage_array.toml. The figures below come
-from `signoff run signoff/stage_array.toml` in the run of record.
+from `signoff run signoff/stage_array.toml` on the clone of the run of record (0a46818, run after
+it, 2026-12-21), which ended SIGNOFF PASS in 2 minutes and 3.2 CPU-minutes.
 
 | Item | Result |
 |---|---|
 | Size | 1389.1 by 145.3 um, stage 105.9 by 49.8 um |
-| DRC | @DRC@ |
-| LVS | @LVS@ |
-| Extraction | @PEX@ |
-| Hop capacitance spread, every ring hop (R1) | @HOPS@ (at most 1 fF) |
-| Planted layout fault (one hop 20 um longer) | @FAULT@ |
+| DRC | clean in the kit's KLayout deck and in Magic's full rules |
+| LVS | matched (2528 devices, 57 ports) |
+| Extraction | capacitance, on the reduced netlist that the configuration takes |
+| Hop capacitance spread, every ring hop (R1) | 0.681 fF (at most 1 fF) |
+| Planted layout fault (one hop 20 um longer) | caught by the hop spread row |
 
 Magic extracts every finger as a device, so layout/reduce.py merges the fingers and parallel
 capacitors into the netlist that the configuration takes. The drawn array is not yet the one
