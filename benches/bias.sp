@@ -92,21 +92,8 @@ xarray lip lin n0p n0n dp dn dpp dpn
 + t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n t16p t16n t17p t17n
 + ring_oe ring_oeb vbp vbn cl cl cl cl cl cl chi vdd 0 stage_array_wired
 
-xcomb t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n
-+ t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n t16p t16n t17p t17n
-+ pulse1 pulse2 pulse3 pulse4 pulse5 pulse6 pulse7 pulse8 last ring vdd 0 combiner
-cwp1 pulse1 0 6f
-cwp2 pulse2 0 6f
-cwp3 pulse3 0 6f
-cwp4 pulse4 0 6f
-cwp5 pulse5 0 6f
-cwp6 pulse6 0 6f
-cwp7 pulse7 0 6f
-cwp8 pulse8 0 6f
-cwlast last 0 5f
-cwring ring 0 5f
-
-* driver sink gates are not known yet, so VBD carries only its own decoupling
+* taps and their loads as at the top level, driver leg gates on VBD included
+.include benches/line_loads.cir
 
 * times read back in the control section
 vtr   time_ring 0 {ring_end}

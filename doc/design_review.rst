@@ -162,7 +162,9 @@ test or run that covers it. Figures come from the runs named in the design failu
        measured.
      - Breaks ring and cal rows
      - Partly fixed. A regulator on each rail (note 39) holds the settled rails in ring mode
-       and ahead of a launch at PRF rate within 16.5 to 25 uV at every corner, against 50 uV.
+       and ahead of a launch at PRF rate within 17.2 to 24.8 uV (VBN) and 1.2 to 24 uV (VBP)
+       at every corner against 50 uV, with the taps loaded as at the top level (`signoff sim`
+       of the bias bench at the five corners after the run of record, 2026-12-21).
        Each launch wave still kicks both rails by millivolts (G2). The calibration bench
        prints the ring drift, the split of the ring error into line timing and shaping, and
        the rails in ring mode and ahead of the pulse.
