@@ -124,10 +124,12 @@ and cal benches on 2026-12-20.
      - Locked ring rows, and the pulse bench offset figure.
    * - 3
      - Held bias rails leak during a long pause, so the first pulses of a packet are off.
-     - Fixed for the line rails, which are regulated all the time. VBD is still held between
-       windows, and the driver's pulse width and swing follow it.
-     - Bias bench rows (line rails). The first-pulse run from the long-idle operating point at
-       the hot corners is pending.
+     - Fixed for the line rails, which are regulated all the time. VBD is refreshed in each
+       window after the burst and held on about 1 pF between windows. After an idle long enough
+       to discharge it, and after power-up, the first launches send no burst at any corner, so
+       a packet needs a preamble (design failure note 41).
+     - Bias bench rows (line rails). No bench starts from the idle state yet, so the lost
+       pulses are not counted (first_pulse_idle in the pending list).
    * - 4
      - No bias window covers the reset wave when TRIG stays high longer than the burst.
      - Fixed. The window is EN = CAL OR TRIG OR LAUNCH OR busy, where busy holds while the last

@@ -715,8 +715,9 @@ Cause
    junction alone, so it loads its node more and the step between on and off shrinks.
 
 Fix
-   Open. The switches sit under their lanes to keep the tracks short. The code steps have not
-   been simulated on the extracted array.
+   Open. The switches sit under their lanes to keep the tracks short. The drawn bank is not
+   monotonic: at tt with the 4.05 GHz channel and RANGE 1, bit 2 alone lengthens the stage
+   delay less than bit 1 alone, and the step from code 7 to code 8 goes the wrong way.
 
 37. Bias bench: 13.5 to 22 CPU-minutes a corner
 ===============================================
@@ -774,3 +775,20 @@ Fix
    The regulators' pair tails went from 10 to 18 uA and from 9 to 16 uA. The bias bench reads
    16.5 to 25 uV on VBN and 1.8 to 24 uV on VBP at the five corners, with phase margins of 61
    to 79 degrees and 25 uA more current at tt.
+
+41. Driver bias: no burst after an idle
+=======================================
+
+Symptom
+   After an idle long enough to discharge VBD, and after power-up, the first launches send no
+   burst at the load at any corner with either channel.
+
+Cause
+   The VBD switch closes about 3.5 ns after EN rises, after the burst, and VBD is held on about
+   1 pF between windows. Each burst runs on the level that earlier windows left, and VBD
+   recovers only over several windows. The benches start with TRIG high at the operating
+   point, which charges VBD before the first pulse, so none of them shows the case.
+
+Fix
+   Open. A packet needs a preamble. No bench of the project starts from the idle state yet, so
+   the number of lost pulses is not known (first_pulse_idle).

@@ -33,15 +33,52 @@ ring through one return stage and counting the ring through a TSPC divide-by-32 
                           +-----------+           +-----------------------+
 ```
 
+The pins of the retap cell are listed below. The channel is the binary value CH = 2 CH1 + CH0.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | Core supply, 1.62 to 1.98 V, and ground |
+| VDRV | supply | Pad driver supply, equal to VDD in the benches, with the 50 ohm load returned to it |
+| IREF | input | Reference current, 20 uA into the pin |
+| TRIG | input | A rising edge launches one burst, after at least 13 ns low (design failure note 24) |
+| BPSK | input | High inserts one stage delay ahead of the line |
+| CH1, CH0 | input | CH = 0 selects 3.45 GHz, 1 selects 4.05 GHz and 2 selects 4.65 GHz |
+| CAL | input | High closes the line into a ring through the return stage |
+| RANGE1, RANGE0 | input | Line current range, from retap_cal |
+| C6 to C0 | input | Bank code, from retap_cal |
+| RFOUT | output | Pad driver output, through the pad and bond wire into 50 ohm |
+| RING_DIV | output | Ring frequency divided by 32, to retap_cal |
+
+VBD, the driver bias, is refreshed inside each pulse window after the burst and held on about
+1 pF between windows, so each burst runs on the level that earlier windows left. After an idle
+long enough to discharge VBD, and after power-up, the first launches send no burst at any
+corner. A packet therefore needs a preamble (design failure note 41).
+
+The ports of retap_cal are listed below. A search counts at most 13 gates of 8192 CLK periods.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | 16.7 MHz PRF clock, on which the gate is counted |
+| RST_N | input | Asynchronous reset, active low |
+| START | input | A rising edge starts a search, ignored while one runs |
+| TARGET[15:0] | input | RING_DIV cycles wanted in the gate, round(f_c x 8192 / (18 x 32 x 16.7 MHz)), which is 2938 for 3.45 GHz, 3449 for 4.05 GHz and 3960 for 4.65 GHz |
+| RING_DIV | input | From the retap cell |
+| CAL, RANGE[1:0], CODE[6:0] | output | To the retap cell (CODE[6:0] to C6 to C0) |
+| COUNT[15:0] | output | RING_DIV cycles in the gate at the final setting |
+| DONE | output | High when the search has ended |
+| STATUS[1:0] | output | 0 calibrated, 1 no ring, 2 harmonic ring, 3 target out of reach |
+
 ## 2. Results
 
-The table below gives the worst figure of each row at each corner in the run of record,
-`.ci/run` on a clean clone (commit 0a46818, 2026-12-21). doc/results.py made it from that run's
+The table below gives the worst figure of each row at each corner in the run of record, `.ci/run`
+on a clean clone (commit 0a46818, 2026-12-21). doc/results.py made it from that run's
 spec/values.csv. Every figure comes from the schematic: transistors with junction areas and
-estimated wire loads. The array is drawn and signs off on its own configuration (section 5), but
-its extracted view is not yet the one that these rows simulate. The calibrated rows use the
-code that the search chose on the real-number line model, fitted to ring mode of the line in
-place. A dash marks a corner where the row is not held: the mismatch rows, energy, the typical
+estimated wire loads. The rows that name the extracted array carry the schematic array's figures.
+On the extracted array the calibrated rows of both channels fail at every corner, and at the code
+that the search ends on the pulse bandwidth rows and the 3.45 GHz energy row fail too (section 5).
+The ring, mismatch and 4.65 GHz rows have not been run on the extracted array. The calibrated rows
+use the code that the search chose on the real-number line model, fitted to ring mode of the line
+in place. A dash marks a corner where the row is not held: the mismatch rows, energy, the typical
 function row and the logic rows are held at tt alone. "none" marks a row with no figure: the ring
 rows were refused at every corner (below), the flow rows have no bench yet, and the 4.65 GHz
 stretch row runs outside CI (section 4).
@@ -132,22 +169,22 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every fail
 pending list, signoff/pending, which CI prints.
 
 The run of record, `.ci/run` on a clean clone of commit 0a46818 on 8 cores with an empty HOME
-(2026-12-21), ended SIGNOFF FAIL. 37 of 51 specification items passed, 13 of the 14 failures
-were pending rows, the planted fault was caught, and stage_mismatch (0.0276 against 0.02)
-failed without a pending row. That row is now listed in signoff/pending with its cause, and the
-commit that lists it has had no CI run of its own. The run stopped at the first configuration
-that failed, so the array's own configuration was run after it on the same clone (section 5).
-CI took 39 minutes of wall time and 294 CPU minutes, and the machine held at most 11.7 GB in
-use, sampled every 10 s. That is over the 30-minute aim and the 180 CPU-minute budget, and on 2
-cores it would pass 120 minutes, so it stands in the pending list (ci_time). The calibration bench is the largest part. At each corner it fits the model with two ring runs of the array and fires
-each channel in a ring run and a pulse run of the whole circuit, each of 35 to 50 ns at about 8
-CPU-seconds a ns with the step held at 5 ps, where a 10 ps step moved the ring period by 500 to
-630 ppm (design failure note 32). The benches whose figures are differences within one run (the
-mismatch samples and the BPSK delay) run at 10 ps, the pulse bench at 3.1 ps, and the planted
-BPSK fault reruns a 5 ns bench of its own. At tt the calibration bench of the run of record and
-a `signoff sim` of it on 54fef7f, whose calibration path differs only in the order of its
-operating-point probes, put the 3.45 and 4.05 GHz centroids within 3 and 5 ppm of each other and
-the energy within 0.05%.
+(2026-12-21), ended SIGNOFF FAIL. 37 of 51 specification items passed, 13 of the 14 failures were
+pending rows, the planted fault was caught, and stage_mismatch (0.0276 against 0.02) failed without
+a pending row. That row is now listed in signoff/pending with its cause, and the landing CI of
+commit fe28e61, which lists it, passed. The run stopped at the first configuration that failed, so
+the array's own configuration was run after it on the same clone (section 5). CI took 39 minutes of
+wall time and 294 CPU minutes, and the machine held at most 11.7 GB in use, sampled every 10 s.
+That is over the 30-minute aim and the 180 CPU-minute budget, and on 2 cores it would pass 120
+minutes, so it stands in the pending list (ci_time). The calibration bench is the largest part. At
+each corner it fits the model with two ring runs of the array and fires each channel in a ring run
+and a pulse run of the whole circuit, each of 35 to 50 ns at about 8 CPU-seconds a ns with the step
+held at 5 ps, where a 10 ps step moved the ring period by 500 to 630 ppm (design failure note 32).
+The benches whose figures are differences within one run (the mismatch samples and the BPSK delay)
+run at 10 ps, the pulse bench at 3.1 ps, and the planted BPSK fault reruns a 5 ns bench of its own.
+At tt the calibration bench of the run of record and a `signoff sim` of it on 54fef7f, whose
+calibration path differs only in the order of its operating-point probes, put the 3.45 and 4.05 GHz
+centroids within 3 and 5 ppm of each other and the energy within 0.05%.
 
 Two longer sweeps are make targets outside CI, and their results are recorded in section 4.
 `make stretch` runs the calibration bench on the 4.65 GHz stretch channel alone at every corner,
@@ -217,11 +254,20 @@ it, 2026-12-21), which ended SIGNOFF PASS in 2 minutes and 3.2 CPU-minutes.
 | Planted layout fault (one hop 20 um longer) | caught by the hop spread row |
 
 Magic extracts every finger as a device, so layout/reduce.py merges the fingers and parallel
-capacitors into the netlist that the configuration takes. The drawn array is not yet the one
-that the calibration, ring and mismatch rows simulate: each hop node carries 53.9 fF of
+capacitors into the netlist that the configuration takes. Each hop node carries 53.9 fF of
 extracted wiring against the 5 fF that the schematic estimates, and a ring of the bare extracted
-array at code 0 ran 84% slower than the bare schematic array, so the line would miss both
-channels until the stage gets a new floorplan (design failure notes 35, 36 and 40).
+array at code 0 ran 84% slower than the bare schematic array at tt (design failure notes 35, 36
+and 40).
+
+On the extracted array the line reaches neither channel at any RANGE and CODE at any corner. The
+search therefore ends out of reach (STATUS 3) at its fastest setting, RANGE 3 and CODE 0, and
+the calibrated rows of both channels fail at every corner. At that setting the pulse -10 dB
+bandwidth falls below 500 MHz at every corner but ff_cold_high with the 3.45 GHz channel and at
+ss_cold and ss_hot_low with the 4.05 GHz channel, and the energy per pulse at typical exceeds
+100 pJ with the 3.45 GHz channel. The drawn bank is not monotonic. At tt with the 4.05 GHz
+channel and RANGE 1, bit 2 alone lengthens the stage delay less than bit 1 alone, and the step
+from code 7 to code 8 goes the wrong way. The stage needs a new floorplan, and until it has one
+the calibration, ring and mismatch rows run on the schematic array.
 
 ## 6. Layout of the repository
 
