@@ -261,9 +261,9 @@ test or run that covers it. Figures come from the runs named in the design failu
      - Blocks landing
      - Not fixed yet. The calibration bench runs its channels in turn to bound memory, the
        stretch channel runs outside CI, the mismatch and BPSK benches run at 10 ps, the pulse
-       bench at 3.1 ps, and the fault reruns a 5 ns bench (note 32). The run of record took 39
-       minutes and 294 CPU-minutes with at most 11.7 GB in use, with the rail regulators' bias
-       bench and the drawn array's checks added.
+       bench at 3.1 ps, and the fault reruns a 5 ns bench (note 32). The run of record on
+       07fd8a8 took 27.6 minutes and 197 CPU-minutes with at most 11.6 GB in use, with the rail
+       regulators' bias bench and the drawn array's checks included.
      - Run of record in the README.
    * - F15
      - The line bias is never gated.

@@ -71,7 +71,7 @@ The ports of retap_cal are listed below. A search counts at most 13 gates of 819
 ## 2. Results
 
 The table below gives the worst figure of each row at each corner in the run of record, `.ci/run`
-on a clean clone (commit 0a46818, 2026-12-21). doc/results.py made it from that run's
+on a clean clone (commit 07fd8a8, 2026-12-22). doc/results.py made it from that run's
 spec/values.csv. Every figure comes from the schematic: transistors with junction areas and
 estimated wire loads. The rows that name the extracted array carry the schematic array's figures.
 On the extracted array the calibrated rows of both channels fail at every corner, and at the code
@@ -89,8 +89,8 @@ stretch row runs outside CI (section 4).
 | Bank span f(code 0)/f(code 127) at CH=1, RANGE=1 | at least 1.25 | 1.405 | 1.559 | 1.271 | 1.275 | 1.589 |
 | Least bank step, bit 0 alone, in percent of f at code 0 | at most 0.3 % | 0.1154 | 0.1769 | 0.07047 | 0.06357 | 0.2088 |
 | Smallest carry step of f(code) at 7-8, 15-16, 31-32 and 63-64 | at least 0.2 LSB | 4.868 | 3.726 | 5.931 | 7.761 | 3.194 |
-| VBN ahead of a launch at 60 ns spacing against settled ring mode, both with the array running (18 ppm of t_d at 50 uV) | at most 50 uV | 19.2 | 16.5 | 25 | 22.45 | 17.15 |
-| VBP ahead of a launch at 60 ns spacing against settled ring mode, both with the array running (238 ppm of t_d at 50 uV) | at most 50 uV | 5.75 | 14.15 | 24 | 15.4 | 1.8 |
+| VBN ahead of a launch at 60 ns spacing against settled ring mode, both with the array running (18 ppm of t_d at 50 uV) | at most 50 uV | 18.8 | 17.85 | 24.75 | 22.1 | 17.15 |
+| VBP ahead of a launch at 60 ns spacing against settled ring mode, both with the array running (238 ppm of t_d at 50 uV) | at most 50 uV | 5.75 | 15.4 | 24 | 14.85 | 1.2 |
 | Phase margin of the VBN regulator with the idle array as its load; the four outer corners are the supply and temperature ends | at least 60 deg | 63.67 | 64.59 | 63.12 | 62.37 | 65.5 |
 | Phase margin of the VBP regulator with the idle array as its load; the four outer corners are the supply and temperature ends | at least 60 deg | 74.24 | 70.26 | 77.77 | 69.01 | 79.01 |
 | VBN undershoot after a 60 fC kick, in percent of the kick; a two-pole loop with 60 degrees of margin gives 8.8% | at most 8.8 % | 5.044 | 4.196 | 5.644 | 5.895 | 4.032 |
@@ -168,23 +168,21 @@ make setup test
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 pending list, signoff/pending, which CI prints.
 
-The run of record, `.ci/run` on a clean clone of commit 0a46818 on 8 cores with an empty HOME
-(2026-12-21), ended SIGNOFF FAIL. 37 of 51 specification items passed, 13 of the 14 failures were
-pending rows, the planted fault was caught, and stage_mismatch (0.0276 against 0.02) failed without
-a pending row. That row is now listed in signoff/pending with its cause, and the landing CI of
-commit fe28e61, which lists it, passed. The run stopped at the first configuration that failed, so
-the array's own configuration was run after it on the same clone (section 5). CI took 39 minutes of
-wall time and 294 CPU minutes, and the machine held at most 11.7 GB in use, sampled every 10 s.
-That is over the 30-minute aim and the 180 CPU-minute budget, and on 2 cores it would pass 120
-minutes, so it stands in the pending list (ci_time). The calibration bench is the largest part. At
-each corner it fits the model with two ring runs of the array and fires each channel in a ring run
-and a pulse run of the whole circuit, each of 35 to 50 ns at about 8 CPU-seconds a ns with the step
-held at 5 ps, where a 10 ps step moved the ring period by 500 to 630 ppm (design failure note 32).
-The benches whose figures are differences within one run (the mismatch samples and the BPSK delay)
-run at 10 ps, the pulse bench at 3.1 ps, and the planted BPSK fault reruns a 5 ns bench of its own.
-At tt the calibration bench of the run of record and a `signoff sim` of it on 54fef7f, whose
-calibration path differs only in the order of its operating-point probes, put the 3.45 and 4.05 GHz
-centroids within 3 and 5 ppm of each other and the energy within 0.05%.
+The run of record, `.ci/run` on a clean clone of commit 07fd8a8 on 8 cores with an empty HOME
+(2026-12-22), ended SIGNOFF OPEN on signoff/retap.toml and SIGNOFF PASS on the array's own
+configuration (section 5). 37 of 51 specification items passed, the 14 open items are all pending
+rows, and the planted fault was caught. CI took 27.6 minutes of wall time and 197 CPU minutes, and
+the machine held at most 11.6 GB in use, sampled every 10 s (0.34 GB before the run). That is over
+the 180 CPU-minute budget, so it stands in the pending list (ci_time). The calibration bench is the
+largest part. At each corner it fits the model with two ring runs of the array and fires each
+channel in a ring run and a pulse run of the whole circuit, each of 35 to 50 ns at about 8
+CPU-seconds a ns with the step held at 5 ps, where a 10 ps step moved the ring period by 500 to 630
+ppm (design failure note 32). The benches whose figures are differences within one run (the
+mismatch samples and the BPSK delay) run at 10 ps, the pulse bench at 3.1 ps, and the planted BPSK
+fault reruns a 5 ns bench of its own. The CI run of 0a46818, whose files differ from the run of
+record only in the bias bench and the documents, gave every figure of the results table to the same
+four digits except the two bias hold rows, whose bench changed. The calibration bench's figures
+therefore agree at every corner.
 
 Two longer sweeps are make targets outside CI, and their results are recorded in section 4.
 `make stretch` runs the calibration bench on the 4.65 GHz stretch channel alone at every corner,
@@ -241,8 +239,7 @@ never committed.
 ![stage array](doc/stage_array.png)
 
 The array signs off on its own configuration, signoff/stage_array.toml. The figures below come
-from `signoff run signoff/stage_array.toml` on the clone of the run of record (0a46818, run after
-it, 2026-12-21), which ended SIGNOFF PASS in 2 minutes and 3.2 CPU-minutes.
+from that configuration in the run of record (07fd8a8, 2026-12-22), which ended SIGNOFF PASS.
 
 | Item | Result |
 |---|---|
